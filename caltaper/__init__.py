@@ -1,0 +1,1 @@
+"""Sizer, measurements and bench post-processing for caltaper."""
