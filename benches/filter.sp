@@ -1,0 +1,47 @@
+caltaper filter: whole circuit with three tones on the RF port
+.param flo=1e9
+.param tclk={0.5/flo}
+.param tedge=83.3p
+.param voc=63.2m
+.param toffset=200e6
+
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/ct_div.spice
+.include $ROOT/spice/ct_comb.spice
+.include $ROOT/spice/ct_drivers.spice
+.include $ROOT/spice/caltaper.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+vcore vdd 0 {vdd}
+vbench vddb 0 {vdd}
+
+* en from the chip's logic
+vhigh high 0 {vdd}
+xen1 enb high vddb 0 sg13g2_inv_1
+xen2 en enb vddb 0 sg13g2_inv_1
+
+* bench clock at twice the LO, 50 ps 20 to 80% edges
+vclk clksrc 0 pulse(-0.6 0.6 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clksrc clk 50
+
+* three tones at -20 dBm available each, behind 50 ohms, 50 ohm load
+vbelow tone1 0 sin(0 {voc} {flo-toffset})
+vcentre tone2 tone1 sin(0 {voc} {flo})
+vabove tone3 tone2 sin(0 {voc} {flo+toffset})
+rsource tone3 rf 50
+rload rf 0 50
+
+xdut clk en rf vdd 0 caltaper
+
+* 30 ns of settling, about eight baseband time constants, then a 10 ns window
+* that holds whole periods of all three tones at both LO ends
+.tran 2p 40n 30n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata filter.dat v(rf)
+.endc
+.end
