@@ -32,7 +32,7 @@ xwlcomb p0 p1 p2 p3 0 wl_comb
 * only the keepers can break the state.
 .ic v(i)={vdd*(1-eqstate)} v(ib)={vdd*(1-eqstate)} v(q)={vdd*eqstate} v(qb)={vdd*eqstate}
 
-.tran 2p 30n
+.tran 5p 30n
 
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@ caltaper filter: whole circuit with three tones on the RF port
 .param flo=1e9
 .param tclk={0.5/flo}
 .param tedge=83.3p
-.param voc=63.2m
+.param voc=63.2456m
 .param toffset=200e6
 
 .include $ROOT/spice/wire_loads.spice
@@ -36,7 +36,7 @@ xdut clk en rf vdd 0 caltaper
 
 * 30 ns of settling, about eight baseband time constants, then a 10 ns window
 * that holds whole periods of all three tones at both LO ends
-.tran 2p 40n 30n
+.tran 5p 40n 30n
 
 .control
 set wr_singlescale

@@ -4,8 +4,8 @@
 .subckt unit_inv a y vdd vss
 * same nmos as the output inverter of ct_gate
 XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* twice the nmos, for equal rise and fall at ss_hot
-XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* 2.4 times the nmos, for equal rise and fall into the switch gate at ss_hot
+XMP y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 .ends unit_inv
 
 * the unit with 2 nm more length on both devices, one sigma of the kit's length draw
@@ -13,7 +13,7 @@ XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 * unit nmos, length plus one sigma
 XMN y a vss vss sg13_lv_nmos w=1u l=0.132u ng=1 m=1
 * unit pmos, length plus one sigma
-XMP y a vdd vdd sg13_lv_pmos w=2u l=0.132u ng=1 m=1
+XMP y a vdd vdd sg13_lv_pmos w=2.4u l=0.132u ng=1 m=1
 .ends unit_inv_long
 
 * a load of one unit that itself drives two units, as inside a taper near 2
@@ -22,6 +22,12 @@ x1 a b vdd vss unit_inv
 x2 b c1 vdd vss unit_inv
 x3 b c2 vdd vss unit_inv
 .ends unit_load
+
+* the switch's gate as a load
+.subckt switch_slice g vss
+* one sixteenth of the 180 um switch, with its 2.8 um fingers
+XMN vss g vss vss sg13_lv_nmos w=11.25u l=0.13u ng=4 m=1
+.ends switch_slice
 
 vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 100p 50p 50p 450p 1000p)
@@ -66,12 +72,19 @@ xu5 in5 out5 vdd 0 unit_inv_long
 xl5a out5 vdd 0 unit_load
 xl5b out5 vdd 0 unit_load
 
+* switch gate load, to convert its charge into unit loads
+xs6 src s6 vdd 0 unit_inv
+xd6 s6 in6 vdd 0 unit_inv
+xu6 in6 out6 vdd 0 unit_inv
+vq6 out6 q6 0
+xl6 q6 0 switch_slice
+
 .tran 0.1p 1.2n 0 0.25p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lambda_fit.dat v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) i(vq1)
+wrdata lambda_fit.dat v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) i(vq1) i(vq6)
 .endc
 .end

@@ -3,7 +3,7 @@ caltaper pulses: whole circuit, RF port terminated, no tone
 .param tclk={0.5/flo}
 .param tedge=83.3p
 .param tsettle=15n
-.param tstop={tsettle+12/flo}
+.param tstop={tsettle+12/flo+20p}
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice
@@ -33,7 +33,7 @@ xdut clk en rf vdd 0 caltaper
 
 * The window starts 15 ns after the clock, over five bias time constants of
 * the receiver, so every sample's duty error has settled before skew is taken.
-.tran 1p {tstop} {tsettle}
+.tran 4p {tstop} {tsettle}
 
 .control
 set wr_singlescale

@@ -28,7 +28,7 @@ xwlrx ck ckb 0 wl_rx
 xwldiv i ib q qb 0 wl_div
 xwlcomb p0 p1 p2 p3 0 wl_comb
 
-.tran 2p 150n
+.tran 10p 150n
 
 .control
 set wr_singlescale

@@ -1,0 +1,30 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix.
+Figures are from schematic runs at tt unless stated.
+
+Divider stuck with equal outputs
+--------------------------------
+
+Started from i = ib = 1 and q = qb = 0 with a 2 GHz clock, the first divider
+stayed in that state for 3.3 ns at tt and 4.4 ns at ss_cold, and left it only
+through numerical noise. Both latches rewrite the same levels on every clock
+phase, and a symmetric keeper has nothing to decide with. With the kit's
+mismatch the state breaks by chance, but a nominal corner run need not. We made
+one side of the keeper stronger (MN5 0.6 um against 0.5 um, MP6 0.8 um against
+0.7 um), so the equal state falls to q high within a clock: 0.25 to 0.6 ns from
+either equal state at tt, ss_cold and ff_cold (scratch runs of ct_div and
+ct_comb with complementary bench clocks behind 100 ohms). The divstart bench
+now starts the divider from both equal states, with mismatch, at every corner.
+
+Latch outputs crossing 13 ps apart
+----------------------------------
+
+With 3 um pmos in the clocked stacks, qb fell 13 ps before q rose (and the
+reverse on the other edge), and the combiner's pulses overlapped by 5.5 ps at
+the gate outputs. The stacked pmos was too weak against the stacked nmos and
+the keeper. At 3.75 um the two outputs cross within 2 ps at tt. The same run
+showed the NAND3's single pull-up (1.5 um) no faster than its three-high
+stack, so the pulse's end was not the fast edge. A 3 um pull-up and a 2 um
+output pull-down give a 27 ps gap at the gate outputs at tt.
