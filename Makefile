@@ -6,9 +6,8 @@ PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAF_CELLS := ct_rx ct_latch ct_gate ct_path
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all venv netlists test typical signoff clean
+.PHONY: all venv netlists test typical clean
 
 all: venv netlists
 
@@ -37,12 +36,6 @@ test: all
 typical: all
 	signoff sim signoff/caltaper.toml pulses --corner tt
 	signoff sim signoff/caltaper.toml filter --corner tt
-
-signoff: all
-	@for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
 
 clean:
 	rm -rf build

@@ -32,7 +32,10 @@ XMN vss g vss vss sg13_lv_nmos w=11.25u l=0.13u ng=4 m=1
 vdd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} 100p 50p 50p 450p 1000p)
 
-* each case has its own shaper and driver, so the edge into the inverter under test is real
+* Each case has its own shaper and driver, so the edge into the inverter under
+* test is real. Each driver carries as many unit loads as the inverter under
+* test does (one at least), so its input edge is like the one inside a chain
+* of that taper.
 xs0 src s0 vdd 0 unit_inv
 xd0 s0 in0 vdd 0 unit_inv
 xu0 in0 out0 vdd 0 unit_inv
@@ -49,6 +52,7 @@ xd2 s2 in2 vdd 0 unit_inv
 xu2 in2 out2 vdd 0 unit_inv
 xl2a out2 vdd 0 unit_load
 xl2b out2 vdd 0 unit_load
+xe2a in2 vdd 0 unit_load
 
 xs3 src s3 vdd 0 unit_inv
 xd3 s3 in3 vdd 0 unit_inv
@@ -56,6 +60,8 @@ xu3 in3 out3 vdd 0 unit_inv
 xl3a out3 vdd 0 unit_load
 xl3b out3 vdd 0 unit_load
 xl3c out3 vdd 0 unit_load
+xe3a in3 vdd 0 unit_load
+xe3b in3 vdd 0 unit_load
 
 xs4 src s4 vdd 0 unit_inv
 xd4 s4 in4 vdd 0 unit_inv
@@ -64,6 +70,9 @@ xl4a out4 vdd 0 unit_load
 xl4b out4 vdd 0 unit_load
 xl4c out4 vdd 0 unit_load
 xl4d out4 vdd 0 unit_load
+xe4a in4 vdd 0 unit_load
+xe4b in4 vdd 0 unit_load
+xe4c in4 vdd 0 unit_load
 
 * length sensitivity at a load of two units
 xs5 src s5 vdd 0 unit_inv
@@ -71,6 +80,7 @@ xd5 s5 in5 vdd 0 unit_inv
 xu5 in5 out5 vdd 0 unit_inv_long
 xl5a out5 vdd 0 unit_load
 xl5b out5 vdd 0 unit_load
+xe5a in5 vdd 0 unit_load
 
 * switch gate load, to convert its charge into unit loads
 xs6 src s6 vdd 0 unit_inv
@@ -78,6 +88,8 @@ xd6 s6 in6 vdd 0 unit_inv
 xu6 in6 out6 vdd 0 unit_inv
 vq6 out6 q6 0
 xl6 q6 0 switch_slice
+xe6a in6 vdd 0 unit_load
+xe6b in6 vdd 0 unit_load
 
 .tran 0.1p 1.2n 0 0.25p
 

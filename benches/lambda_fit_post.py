@@ -4,13 +4,11 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-
-from caltaper.lambda_fit import (  # noqa: E402
-    Edge, FitError, fit_edges, input_charge, read_waves, stage_delay)
+from caltaper.lambda_fit import (
+    Edge, FitError, equivalent_load, fit_edges, input_charge, read_waves, stage_delay)
 
 LOADS = (0, 1, 2, 3, 4)
-LENGTH_CASE, NOMINAL_CASE = 5, 2
+LENGTH_CASE, NOMINAL_CASE, SWITCH_CASE = 5, 2, 6
 
 
 def main():
@@ -20,30 +18,44 @@ def main():
         raise FitError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
     vdd = float(vdd_text)
 
-    columns = [f"v({kind}{case})" for case in (*LOADS, LENGTH_CASE) for kind in ("in", "out")]
-    time, waves = read_waves(os.path.join(folder, "lambda_fit.dat"), columns + ["i(vq1)"])
+    columns = [f"v({kind}{case})" for case in (*LOADS, LENGTH_CASE, SWITCH_CASE) for kind in ("in", "out")]
+    time, waves = read_waves(os.path.join(folder, "lambda_fit.dat"), columns + ["i(vq1)", "i(vq6)"])
 
-    # rising output, then falling output
+    def edges(case, load, rising):
+        return Edge(time, waves[f"v(in{case})"], waves[f"v(out{case})"], vdd, load, rising)
+
+    # The chain alternates rising and falling outputs, so the sizer takes the
+    # fit to both edges. Each edge alone is printed too.
+    rising = [edges(k, k, True) for k in LOADS]
+    falling = [edges(k, k, False) for k in LOADS]
+    fits = {"": fit_edges(rising + falling, vdd), "_rise": fit_edges(rising, vdd), "_fall": fit_edges(falling, vdd)}
     figures = {}
-    for rising, suffix in ((True, ""), (False, "_fall")):
-        edges = [Edge(time, waves[f"v(in{k})"], waves[f"v(out{k})"], vdd, k, rising) for k in LOADS]
-        fit = fit_edges(edges, vdd)
+    for suffix, fit in fits.items():
         figures["lambda" + suffix] = fit["lambda"]
-        figures["rise_int_ps" if rising else "fall_int_ps"] = fit["rise_int_ps"]
+        figures["rise_int" + suffix + "_ps"] = fit["rise_int_ps"]
         figures["threshold" + suffix + "_v"] = fit["threshold_v"]
         figures["fit_rms" + suffix + "_ps"] = fit["rms_ps"]
         figures["edge_error_max" + suffix + "_pct"] = 100 * fit["edge_error_max"]
 
-        # load input charge, one unit load behind the ammeter
-        loaded = edges[1]
-        other = Edge(time, waves["v(in1)"], waves["v(out1)"], vdd, 1, not rising)
-        half_period = abs(loaded.middle - other.middle)
-        charge = input_charge(time, waves["i(vq1)"], loaded.middle, half_period)
-        figures["c_in" + suffix + "_ff"] = (charge if rising else -charge) / vdd * 1e15
+    # unit input charge, one unit load behind the ammeter
+    half_period = abs(rising[1].middle - falling[1].middle)
+    charge = input_charge(time, waves["i(vq1)"], rising[1].middle, half_period)
+    figures["c_in_ff"] = charge / vdd * 1e15
 
-        # one sigma of length on the unit at a load of two units
-        nominal = stage_delay(time, waves[f"v(in{NOMINAL_CASE})"], waves[f"v(out{NOMINAL_CASE})"], vdd, rising)
-        longer = stage_delay(time, waves[f"v(in{LENGTH_CASE})"], waves[f"v(out{LENGTH_CASE})"], vdd, rising)
+    # switch gate slice, as unit loads of equal edge in the joint model
+    slice_ff, units = [], []
+    for direction in (True, False):
+        edge = edges(SWITCH_CASE, None, direction)
+        charge = input_charge(time, waves["i(vq6)"], edge.middle, half_period)
+        slice_ff.append(abs(charge) / vdd * 1e15)
+        units.append(equivalent_load(edge, fits[""]))
+    figures["c_slice_ff"] = sum(slice_ff) / 2
+    figures["c_in_edge_ff"] = figures["c_slice_ff"] / (sum(units) / 2)
+
+    # one sigma of length on the unit at a load of two units
+    for direction, suffix in ((True, ""), (False, "_fall")):
+        nominal = stage_delay(time, waves[f"v(in{NOMINAL_CASE})"], waves[f"v(out{NOMINAL_CASE})"], vdd, direction)
+        longer = stage_delay(time, waves[f"v(in{LENGTH_CASE})"], waves[f"v(out{LENGTH_CASE})"], vdd, direction)
         figures["delay_fo2" + suffix + "_ps"] = nominal
         figures["length_delay" + suffix + "_pct"] = 100 * (longer / nominal - 1)
 

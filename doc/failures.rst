@@ -28,3 +28,18 @@ the keeper. At 3.75 um the two outputs cross within 2 ps at tt. The same run
 showed the NAND3's single pull-up (1.5 um) no faster than its three-high
 stack, so the pulse's end was not the fast edge. A 3 um pull-up and a 2 um
 output pull-down give a 27 ps gap at the gate outputs at tt.
+
+Slow latch edges skewing the q-side pulses
+------------------------------------------
+
+With 1.5 um nmos and 3.75 um pmos in the clocked stacks, the latch outputs
+took 175 ps from 20 to 80% at ss_hot into the slave, two gates and the wire.
+The NAND3 starts a pulse late and ends it early on such a slow input, so the
+gate pulses shrank to 125 to 190 ps and the chain passed the narrow pulses
+with unequal delays. The pulses at the q and qb boundaries came out 15 to
+17 ps early and late at ss_hot and ss_cold (scratch runs of the whole circuit
+with an ideal complementary clock in place of the receiver). Doubling every
+latch device, keeper included so that the equal-state fix keeps its ratio,
+cut the output edges to 100 to 112 ps and the deterministic skew to 2.7 ps.
+The latch crossing fell from 4.9 to 1.5 ps and the least gap from 78 to
+52 ps at ss_hot, for 0.2 mW more.

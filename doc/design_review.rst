@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. They worked concrete cases by hand and with small estimates from the kit's
+Liberty tables and mismatch library, without simulating a circuit. A second
+reading of the plan and the specification added cases C1 to C3. Every finding
+is covered by a test or a sign-off row, named below. Rows are those of
+``signoff/caltaper.toml`` and the locked limits it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - At the figure-of-merit optimum (N = 4, last taper 4.4 to 6.3) the
+       switch gate edge at ss_hot is 75 to 110 ps, over the 70 ps limit.
+     - high
+     - N and Gamma_N are chosen from the edge first. The sizer takes the
+       smallest even N whose last taper is at most 2.8 and whose predicted
+       ss_hot edge is at most 55 ps, and reports the cost against the optimum.
+     - ``tests/test_sizer.py`` (chosen N meets the edge bound); rows
+       gate_rise and gate_fall at ss_hot; ``doc/sizing.rst``
+   * - R2
+     - A single-ended latch makes q and qb switch one inverter apart, so two
+       of the four pulse boundaries overlap at every corner.
+     - high
+     - ct_latch is differential: two clocked inverters write q from db and
+       qb from d at the same instant, and a weak cross-coupled pair holds the
+       state.
+     - rows non_overlap (every corner) and latch_crossing (q to qb within
+       5 ps, every corner)
+   * - R3
+     - Centre loss printed as a gain is never above 0 dB, so a dead core
+       passes the 2 dB row.
+     - high
+     - Centre loss is printed as a positive loss, and rejection as the gain
+       at flo over the gain at the offset.
+     - ``tests/test_measure.py`` (a 25 ohm shunt gives 6.02 dB, sign and
+       factor-of-2 errors caught); row centre_loss
+   * - R4
+     - The kit draws length and width errors per instance that do not shrink
+       with area, so each stage keeps about 1.5% delay sigma however wide.
+     - high
+     - Large stages and the switch are several separate instances. The
+       sizer reports this term beside the chain paper's deterministic jitter.
+     - ``tests/test_sizer.py`` (the term falls as one over the root of the
+       instance count); rows skew_sigma_01 to skew_sigma_30
+   * - R5
+     - A sigma from 30 samples has about 13% standard error, so a true 3.5 ps
+       fails a 4.0 ps row in about a third of seed sets.
+     - medium
+     - The skew budget aims below 3.0 ps root sum square.
+     - rows skew_sigma_01 to skew_sigma_30; the datasheet states the sample
+       count (not written yet)
+   * - R6
+     - Rejection with real switches is about 1 dB below the ideal-switch
+       estimate, near 7 dB at ss_hot.
+     - medium
+     - R_on at most 7 ohm at ss_hot, 7 dB target at every corner, and the
+       model takes switch conductance against gate voltage.
+     - rows rejection_below and rejection_above at every corner;
+       model_agreement (model not built yet)
+   * - R7
+     - Timed from 90% of the supply ramp, a healthy receiver's start-up is
+       negative, and a lone max fails it.
+     - medium
+     - ready_ns is timed from the start of the ramp and from en rising, and
+       the later is printed.
+     - row rx_startup at every corner and both LO ends;
+       ``tests/test_measure.py`` (early and late starts)
+   * - R8
+     - A 400 ns start-up run costs about eight pulses runs.
+     - low
+     - The startup bench runs 150 ns.
+     - CI wall time in the README
+   * - R9
+     - Overlap under mismatch is never judged.
+     - low
+     - A stretch row on gap_min_ps over the 30 samples at ss_cold.
+     - row gap_under_mismatch_stretch
+   * - C1
+     - Both latches rewrite i = ib = 1 and q = qb = 0 (or the opposite pair)
+       on every clock phase, so the divider can sit there with all gates low.
+     - high
+     - The keeper is deliberately unbalanced so that an equal state falls to
+       q high within a clock, and the keepers are strong enough to split it
+       within a phase at 2 GHz.
+     - row divider_start: divstart bench from both equal states, five
+       mismatch samples, every corner
+   * - C2
+     - With R_f C_c near 20 ns the receiver's duty error is still growing
+       in the 12 ns pulses window, so the skew rows read about 2.8 ps where
+       the settled sigma is about 4 ps.
+     - high
+     - R_f C_c is cut to about 4 ns, and the pulses window starts 15 ns after
+       the clock, more than five clocked time constants.
+     - rows skew_settled (every corner) and skew_settled_mismatch (the 30
+       samples of the skew rows): the mean skew may move at most 0.5 ps
+       between the window's halves
+   * - C3
+     - The locked skew and edge rows judge a schematic. Once ct_drivers is
+       drawn and its wire loads removed, they would pass on a schematic with
+       neither wire loads nor extraction.
+     - high
+     - The ct_drivers wire loads stay in the top level wherever its schematic
+       is simulated. The analog configuration of the drawn ct_drivers will
+       repeat skew_sigma, gate_rise and gate_fall, at the same limits, on
+       the extracted netlist.
+     - pending: the drawn ct_drivers and its analog configuration are not
+       built yet
