@@ -498,11 +498,14 @@ def startup_figures(columns, vdd, flo):
         raise MeasureError(f"v(clksrc) period is {period * 1e12:.2f} ps, expected "
                            f"{0.5e12 / flo:.2f} ps at 2 x flo")
 
-    # segments split by en
+    # Segments are split by en. Only an en fall on a settled supply counts,
+    # because en follows the ramp and can wiggle across half supply on it.
     threshold = vdd / 2
     stop_a = time[-1]
     start_b = None
+    settled = time[np.argmax(supply >= SUPPLY_SETTLED * vdd)]
     en_falls = crossings(time, en, threshold, FALLING)
+    en_falls = en_falls[en_falls > settled]
     if en_falls.size:
         stop_a = float(en_falls[0])
         en_rises = crossings(time, en, threshold, RISING)

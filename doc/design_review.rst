@@ -98,8 +98,9 @@ is covered by a test or a sign-off row, named below. Rows are those of
        in the 12 ns pulses window, so the skew rows read about 2.8 ps where
        the settled sigma is about 4 ps.
      - high
-     - R_f C_c is cut to about 4 ns, and the pulses window starts 15 ns after
-       the clock, more than five clocked time constants.
+     - R_f C_c is 2.0 ns (7.9 kohm of rhigh, 0.25 pF of MIM), and the pulses
+       window starts 15 ns after the clock, more than five clocked time
+       constants.
      - rows skew_settled (every corner) and skew_settled_mismatch (the 30
        samples of the skew rows): the mean skew may move at most 0.5 ps
        between the window's halves

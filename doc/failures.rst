@@ -43,3 +43,14 @@ latch device, keeper included so that the equal-state fix keeps its ratio,
 cut the output edges to 100 to 112 ps and the deterministic skew to 2.7 ps.
 The latch crossing fell from 4.9 to 1.5 ps and the least gap from 78 to
 52 ps at ss_hot, for 0.2 mW more.
+
+Start-up split at an en wiggle on the ramp
+------------------------------------------
+
+At ss_cold and a 0.4 GHz LO the startup post stopped with too few clock
+periods before the en stop. en follows the supply through two kit inverters,
+so it rises slowly through half supply during the ramp (at 12.6 ns, with the
+supply near 0.68 V), and timestep noise put a falling crossing there. The
+measurement took that as the en stop at 80 ns. It now counts only en falls
+after the supply has settled at 95% of vdd, and a test with such a wiggle
+covers it.

@@ -570,6 +570,17 @@ def test_startup_ready(a_start, b_start, expected):
         assert value <= figures[name] <= value + 2 * CLOCK / NS
 
 
+def test_startup_en_wiggle_on_ramp_ignored():
+    columns = startup_columns(running((12 * NS, 80 * NS), (103 * NS, RUN)))
+    time, en = columns[0], columns[2]
+    wiggle = (time > 10.0 * NS) & (time < 10.2 * NS)
+    en[wiggle] = np.where(time[wiggle] < 10.1 * NS, 0.52 * VDD, 0.48 * VDD)
+    figures, problems = measure.startup_figures(columns, VDD, FLO)
+    assert problems == []
+    assert 12 <= figures["ready_ramp_ns"] <= 12 + 2 * CLOCK / NS
+    assert 3 <= figures["ready_en_ns"] <= 3 + 2 * CLOCK / NS
+
+
 def test_startup_single_segment():
     columns = startup_columns(running((33 * NS, RUN)), en_fall=None)
     figures, problems = measure.startup_figures(columns, VDD, FLO)
