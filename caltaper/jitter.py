@@ -19,6 +19,9 @@ SLOPE_SPAN = 0.1
 FATAL = ("error", "aborted", "timestep too small", "singular matrix",
          "too many iterations", "no such vector", "failed")
 
+STEP_FAILED = re.compile(r"^warning: (dynamic gmin|true gmin|gmin|source) stepping failed$")
+STEP_DONE = re.compile(r"^note: (dynamic gmin|true gmin|gmin|source) stepping completed$")
+
 MARKER = "jitter:"
 MARKER_LINE = re.compile(rf"^\s*{MARKER}\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -56,12 +59,26 @@ def root_sum_square(values):
 
 
 def check_log(text, source="ngspice"):
+    # A failed gmin step is only a warning when a later homotopy step of the
+    # same operating point completes, as source stepping often does at ss_hot.
+    # A failure that nothing completes after stays fatal.
+    unrecovered = None
     for line in text.splitlines():
         lowered = line.strip().lower()
         if lowered.startswith(MARKER):
             continue
+        if STEP_FAILED.match(lowered):
+            unrecovered = unrecovered or line.strip()
+            continue
+        if STEP_DONE.match(lowered):
+            unrecovered = None
+            continue
+        if unrecovered and not lowered.startswith("note: starting"):
+            raise MeasureError(f"{source}: {unrecovered}")
         if any(word in lowered for word in FATAL):
             raise MeasureError(f"{source}: {line.strip()}")
+    if unrecovered:
+        raise MeasureError(f"{source}: {unrecovered}")
 
 
 def parse_markers(text, names, source="ngspice"):

@@ -210,6 +210,18 @@ def test_log_known_answer():
     assert values == {"hold": 0.624331, "level": 0.599991, "rms": 0.001}
 
 
+def test_log_recovered_operating_point():
+    text = (CASES / "jitter_stage_source_stepping.log").read_text()
+    jitter.check_log(text)
+    assert jitter.parse_markers(text, STAGE_NAMES)["rms"] == 0.001
+
+
+def test_log_operating_point_not_found():
+    text = (CASES / "jitter_stage_no_op.log").read_text()
+    with pytest.raises(MeasureError, match="stepping failed"):
+        jitter.check_log(text)
+
+
 @pytest.mark.parametrize("name", ["jitter_stage_no_crossing.log", "jitter_stage_aborted.log"])
 def test_log_failed_run(name):
     text = (CASES / name).read_text()
