@@ -54,3 +54,19 @@ supply near 0.68 V), and timestep noise put a falling crossing there. The
 measurement took that as the en stop at 80 ns. It now counts only en falls
 after the supply has settled at 95% of vdd, and a test with such a wiggle
 covers it.
+
+Receiver duty and crossing off at the slow corners
+--------------------------------------------------
+
+An earlier sizing of ct_rx, with the same topology, gave ck a duty error of
++2.4 to +5.1 ps and let ck and ckb cross up to 7.5 ps apart at ss_cold (direct
+runs of ct_rx loaded by ct_div and its wire at 0.8 and 2.0 GHz). The stages
+after the bias inverter switch at thresholds, and with rise and fall delays,
+that move apart from corner to corner. Stage 2 is a replica of the bias
+inverter with its own always-on series devices, so it switches at the bias
+point. The pass gate and the inverter of the split, and the pmos lengths of
+the output drivers, were then trimmed over all corners together. The duty is
+now within 1.6 ps of half a period, and ck and ckb cross within 1.7 ps, at
+every corner and both clock ends. With the clocks aligned, the latch alone
+puts q and qb up to 8.9 ps apart at ss_hot, where the earlier receiver's
+offset had hidden part of it. That is still open.
