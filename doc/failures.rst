@@ -67,6 +67,7 @@ inverter with its own always-on series devices, so it switches at the bias
 point. The pass gate and the inverter of the split, and the pmos lengths of
 the output drivers, were then trimmed over all corners together. The duty is
 now within 1.6 ps of half a period, and ck and ckb cross within 1.7 ps, at
-every corner and both clock ends. With the clocks aligned, the latch alone
-puts q and qb up to 8.9 ps apart at ss_hot, where the earlier receiver's
-offset had hidden part of it. That is still open.
+every corner and both clock ends. With the clocks aligned, q and qb still
+cross up to 8.9 ps apart at ss_hot. Scratch runs point at the slow ck edges
+(66 ps from 20 to 80% at ss_hot) rather than the latch itself. That is still
+open.
