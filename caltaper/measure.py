@@ -252,6 +252,13 @@ def gaps(cycles):
     return cycles[:, 1:5] - cycles[:, 5:9]
 
 
+def skew_nominal(skew):
+    """Largest absolute mean skew over the four adjacent pairs."""
+    if skew.shape[0] < 1:
+        raise MeasureError("nominal skew needs at least one measured cycle")
+    return float(np.max(np.abs(skew.mean(axis=0))))
+
+
 def skew_drift(skew):
     half = skew.shape[0] // 2
     if half < 1:
@@ -369,6 +376,7 @@ def pulses_figures(columns, vdd, flo):
         mean = skew.mean(axis=0)
         for k, pair in enumerate(("01", "12", "23", "30")):
             figures[f"skew{pair}_ps"] = mean[k] * 1e12
+        figures["skew_nominal_ps"] = skew_nominal(skew) * 1e12
         figures["skew_drift_ps"] = skew_drift(skew) * 1e12
         figures["gap_min_ps"] = float(gaps(cycles).min()) * 1e12
 

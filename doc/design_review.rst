@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and with small estimates from the kit's
 Liberty tables and mismatch library, without simulating a circuit. A second
-reading of the plan and the specification added cases C1 to C3. Every finding
+reading of the plan and the specification added cases C1 to C3. After the
+first cut was measured, a second round on the revised plan (duty-cycle
+correction loop, larger front end, drawn ct_drivers) added R10 to R15. Every finding
 is covered by a test or a sign-off row, named below. Rows are those of
 ``signoff/caltaper.toml`` and the locked limits it includes.
 
@@ -109,9 +111,86 @@ is covered by a test or a sign-off row, named below. Rows are those of
        drawn and its wire loads removed, they would pass on a schematic with
        neither wire loads nor extraction.
      - high
-     - The ct_drivers wire loads stay in the top level wherever its schematic
-       is simulated. The analog configuration of the drawn ct_drivers will
-       repeat skew_sigma, gate_rise and gate_fall, at the same limits, on
-       the extracted netlist.
-     - pending: the drawn ct_drivers and its analog configuration are not
-       built yet
+     - ct_drivers is listed in ``signoff/caltaper.toml`` with its ``layout``
+       key, so the skew, nominal-skew and edge rows of the whole circuit run
+       on its extracted netlist, and the top level drops its wire loads only
+       then. The analog configuration ``signoff/ct_drivers.toml`` holds the
+       locked gate_edge row on the block alone. It does not repeat the skew
+       rows, which belong to the whole circuit.
+     - rows skew_sigma_01 to skew_sigma_30, skew_nominal, gate_rise and
+       gate_fall on the extracted ct_drivers; row gate_edge of
+       ``signoff/ct_drivers.toml``
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R10
+     - The correction loop's forward gain is a duty conversion inside a
+       switching waveform. At a static operating point the later receiver
+       stages rest at the rails, so an .ac sees no gain and no unity
+       crossing.
+     - high
+     - The dcc_loop bench measures the conversion gain in a transient at the
+       corner and LO and multiplies it by an .ac of the loop's linear part
+       (filters, pair, correction output).
+     - own row dcc_stability: phase margin at least 60 degrees at every
+       corner and both LO ends
+   * - R11
+     - With en low, ck rests low and ckb high, so the averaging capacitors
+       start a supply apart and the loop slews for tens of ns, past the
+       start of the pulses window.
+     - high
+     - A kit MOS switch driven by en equalises the filter capacitors while
+       en is low, every bench starts with en low for a short interval, the
+       correction range is small, and the measurement windows start after
+       the printed settling time.
+     - own row duty_settled (startup bench, at most 100 ns at every corner
+       and both LO ends); skew_settled and skew_settled_mismatch
+   * - R12
+     - Magic extracts each gate finger as a device, so the extracted block
+       has about three times the schematic's MOS devices, each with its own
+       mismatch draw. The extracted skew reads lower, and 30 extracted
+       pulses samples cost much more CPU time.
+     - high
+     - The loop's pre-balance keeps the pulses window short, the whole CI
+       run is held to 2.5 CPU-hours, and the skew budget is run on both
+       netlists.
+     - ``make skew-budget`` on the schematic and on the extracted block
+       (``doc/skew_budget.rst``); CI wall and CPU time in the README
+   * - R13
+     - Gates eight times larger load the latches, which load ck and ckb, and
+       the core reaches about 11 mW at tt.
+     - medium
+     - Sharper edges before area, and a node-by-node C V^2 f budget held to
+       10.5 mW at tt and 1.0 GHz.
+     - row power; the budget and a run with one supply per block in
+       ``doc/sizing.rst``
+   * - R14
+     - In A B C D over D C B A the straps of A and D are three column
+       pitches long and those of B and C one, about 0.5 ps of fixed skew in
+       the pattern +, 0, -, 0.
+     - medium
+     - B and C take detours to the same length, layers and crossings.
+     - the layout check's print of each path's centroid and input and gate
+       net capacitance, within 2% across the four paths
+   * - R15
+     - The sigma rows are taken about the mean, so a fixed skew of 3 to 5 ps
+       passes them.
+     - high
+     - The pulses bench prints the largest absolute nominal skew.
+     - own row skew_nominal: at most 1.0 ps at every corner and both LO
+       ends; ``tests/test_measure.py`` (known answer, both signs, both
+       orders)
+
+The correction loop keeps the skew untrimmed. It holds no code or stored
+state, it runs continuously while en is high, and its own pair's offset is
+drawn in every mismatch sample of the skew rows, so the sigma includes it.

@@ -271,6 +271,38 @@ def test_skew_signed(delays, expected):
     assert np.allclose(skew, expected, atol=1e-6)
 
 
+@pytest.mark.parametrize("delays, expected", [
+    ([0, 3, -2, 5], 7),
+    ([5, -2, 3, 0], 7),
+    ([0, 4, 4, 4], 4),
+    ([0, -4, -4, -4], 4),
+    ([0, 0, 0, 0], 0),
+])
+def test_skew_nominal_largest_absolute(delays, expected):
+    # pairs [3, -5, 7, -5] and their reverse [-7, 5, -3, 5]; a lone late or early gate 0
+    def change(j, k, pulse):
+        pulse["at"] += delays[k] * PS
+        return [pulse]
+    skew = measure.skews(measured(change), FLO)
+    assert measure.skew_nominal(skew) / PS == pytest.approx(expected, abs=1e-6)
+
+
+def test_skew_nominal_needs_a_cycle():
+    with pytest.raises(MeasureError, match="at least one"):
+        measure.skew_nominal(np.zeros((0, 4)))
+
+
+def test_skew_nominal_figure():
+    def change(j, k, pulse):
+        pulse["at"] += (0, 0, 6, 0)[k] * PS
+        return [pulse]
+    figures, problems = measure.pulses_figures(pulses_columns(change=change), VDD, FLO)
+    assert problems == []
+    assert figures["skew_nominal_ps"] == pytest.approx(6, abs=1e-6)
+    assert figures["skew12_ps"] == pytest.approx(6, abs=1e-6)
+    assert figures["skew23_ps"] == pytest.approx(-6, abs=1e-6)
+
+
 @pytest.mark.parametrize("steps, expected", [
     ({1: (6, 2), 3: (0, -6)}, 6),
     ({1: (6, 6), 3: (0, -2)}, 6),
@@ -418,6 +450,7 @@ def test_pulses_figures_healthy():
     assert figures["latch_cross_ps"] == pytest.approx(1, abs=1e-6)
     for pair in ("01", "12", "23", "30"):
         assert figures[f"skew{pair}_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["skew_nominal_ps"] == pytest.approx(0, abs=1e-6)
 
 
 def test_pulses_figures_dead_circuit():
@@ -671,7 +704,7 @@ def test_pulses_post(pulses_folder):
     result, figures = run_post("pulses_post.py", pulses_folder)
     assert result.returncode == 0, result.stderr
     assert list(figures) == ["order_errors", "skew01_ps", "skew12_ps", "skew23_ps",
-                             "skew30_ps", "skew_drift_ps", "gap_min_ps", "rise_max_ps",
+                             "skew30_ps", "skew_nominal_ps", "skew_drift_ps", "gap_min_ps", "rise_max_ps",
                              "fall_max_ps", "power_mw", "latch_cross_ps"]
     assert figures["order_errors"] == 0
     assert figures["gap_min_ps"] == pytest.approx(10, abs=1e-3)

@@ -1,0 +1,85 @@
+Skew budget
+===========
+
+The skew rows take the sigma of each adjacent-phase skew over 30 mismatch
+samples at ss_cold (1.08 V, -40 C) and a 1.0 GHz LO, and hold it to 4.0 ps.
+We aim below 3.0 ps, because a sigma from 30 samples has about 13% standard
+error. The budget splits that figure by block, so that each block can be
+sized to its own share:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share of the skew sigma per pair
+   * - ct_rx (the ck duty cycle)
+     - 1.2 ps
+   * - ct_latch, both latches
+     - 1.5 ps
+   * - ct_gate, all four
+     - 1.5 ps
+   * - driver chains and switches
+     - 1.5 ps
+   * - root sum square
+     - 2.9 ps
+
+``make skew-budget`` measures the split. It copies the sources and netlists
+into ``build/skew_budget/``, one tree per block, and adds ``mm_ok=0`` to every
+kit device outside that block, so only the block's own devices draw mismatch.
+Each tree then runs the pulses bench with ``signoff sim`` at ss_cold and
+1.0 GHz with 20 samples, and the table gives the sigma that signoff computes
+for each skew row. The product netlists are never changed. With the extracted
+ct_drivers the script takes ``--extracted`` and simulates the extracted
+netlist in place of the layout.
+
+A duty error of the receiver moves the i to q spacing, because the master and
+the slave latch on opposite clock edges. It therefore shows in all four
+pairs with alternating sign. The other blocks act on one or two paths at a
+time.
+
+First cut
+---------
+
+Schematic, 20 samples at ss_cold and 1.0 GHz, mismatch only in the named
+block. Run: ``scripts/skew_budget.py --source build/skew_budget_src/firstcut``
+on a tree exported from the first cut (the sources as they stood when the
+whole circuit first met the function rows at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch only in
+     - 01
+     - 12
+     - 23
+     - 30
+     - Share
+   * - ct_rx
+     - 5.89
+     - 5.94
+     - 5.86
+     - 5.80
+     - 1.2
+   * - latches
+     - 1.80
+     - 1.67
+     - 1.79
+     - 1.43
+     - 1.5
+   * - gates
+     - 3.03
+     - 2.40
+     - 3.84
+     - 4.16
+     - 1.5
+   * - chains (ct_path)
+     - 4.00
+     - 4.42
+     - 3.91
+     - 4.02
+     - 1.5
+
+The variances add up to the whole: their root sum square, 7.9 to 8.3 ps per pair, is
+close to the 8.4 to 8.9 ps of the 30-sample skew rows with mismatch
+everywhere. The receiver is the largest share and the only one that is the
+same on every pair.
