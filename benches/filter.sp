@@ -8,7 +8,6 @@ caltaper filter: whole circuit with three tones on the RF port
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice
 .include $ROOT/spice/ct_comb.spice
-.include $ROOT/spice/ct_drivers.spice
 .include $ROOT/spice/caltaper.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

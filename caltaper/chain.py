@@ -388,6 +388,71 @@ def choose_by_edge(gamma, lam, model, last_taper_max=2.8, edge_max_ps=55.0, most
         f"and an edge of at most {edge_max_ps:g} ps")
 
 
+# power and mismatch of one path
+
+def path_charge_ff(tapers, lam, cin1_ff, charge_ratio):
+    """Charge switched per edge over VDD (fF): every stage input as charge, every
+    stage output's own lambda C_in, and C_L = Gamma_N C_in,1 at the end."""
+    tapers = check_tapers(tapers)
+    lam = check_lambda(lam)
+    cin1_ff = check_number(cin1_ff, "C_in,1")
+    charge_ratio = check_number(charge_ratio, "charge ratio")
+    if cin1_ff <= 0 or charge_ratio <= 0:
+        raise ValueError("C_in,1 and the charge ratio must be above 0")
+    inputs = cin1_ff * np.concatenate(([1.0], np.cumprod(tapers)[:-1]))
+    return float((charge_ratio + lam) * inputs.sum() + cin1_ff * np.prod(tapers))
+
+
+def threshold_coefficient(chain_sigma_ps, deterministic, cin1_ff, nonscaling_ps):
+    """Coefficient k of the area-scaled term k J_d / C_in,1 (ps^2 fF), from a
+    measured chain delay sigma and the per-instance term of the same chain."""
+    chain_sigma_ps = check_number(chain_sigma_ps, "chain sigma")
+    deterministic = check_number(deterministic, "J_d")
+    cin1_ff = check_number(cin1_ff, "C_in,1")
+    nonscaling_ps = check_number(nonscaling_ps, "per-instance sigma")
+    if deterministic <= 0 or cin1_ff <= 0:
+        raise ValueError("J_d and C_in,1 must be above 0")
+    residual = chain_sigma_ps ** 2 - nonscaling_ps ** 2
+    if residual <= 0:
+        raise ValueError(f"a chain sigma of {chain_sigma_ps:g} ps leaves nothing above the "
+                         f"per-instance term of {nonscaling_ps:g} ps")
+    return residual * cin1_ff / deterministic
+
+
+def chain_sigma(deterministic, cin1_ff, coefficient, nonscaling_ps):
+    """Chain delay sigma (ps): the area-scaled threshold term and the
+    per-instance term in quadrature."""
+    deterministic = check_number(deterministic, "J_d")
+    cin1_ff = check_number(cin1_ff, "C_in,1")
+    coefficient = check_number(coefficient, "threshold coefficient")
+    nonscaling_ps = check_number(nonscaling_ps, "per-instance sigma")
+    if deterministic <= 0 or cin1_ff <= 0 or coefficient < 0:
+        raise ValueError("J_d and C_in,1 must be above 0 and the coefficient not negative")
+    return math.sqrt(coefficient * deterministic / cin1_ff + nonscaling_ps ** 2)
+
+
+def pick_design(candidates, edge_max_ps, last_taper_max, power_max_mw):
+    """Candidate of least power times chain variance (the deterministic-jitter
+    FOM with the per-instance term) that meets the edge, taper and power bounds.
+
+    Each candidate is a dict with edge_ps, last_taper, power_mw and sigma_ps."""
+    best = None
+    for candidate in candidates:
+        values = [candidate[key] for key in ("edge_ps", "last_taper", "power_mw", "sigma_ps")]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"candidate with a value that is not finite: {candidate}")
+        if (candidate["edge_ps"] > edge_max_ps or candidate["last_taper"] > last_taper_max
+                or candidate["power_mw"] > power_max_mw):
+            continue
+        fom = candidate["power_mw"] * candidate["sigma_ps"] ** 2
+        if best is None or fom < best[0]:
+            best = (fom, candidate)
+    if best is None:
+        raise ValueError(f"no candidate meets an edge of {edge_max_ps:g} ps, a last taper of "
+                         f"{last_taper_max:g} and {power_max_mw:g} mW")
+    return best[1]
+
+
 # widths
 
 def instance_count(width_um, most_um):

@@ -1,4 +1,4 @@
-"""Inverter chain sizer for the switch drivers: python -m caltaper.size --lambda 0.7393 --gamma 30.9."""
+"""Inverter chain sizer for the switch drivers: python -m caltaper.size [--gamma 30.9]."""
 
 import argparse
 import math
@@ -41,6 +41,31 @@ LENGTH_FALL_PCT = 0.071
 # The predicted gate edge moves by under 0.1 ps between 45 and 67 ps here.
 INPUT_RISE_PS = 67.0
 
+# Chains-only mismatch split of the first cut (ct_path, N = 8, C_in,1 10 fF as
+# charge, instances of at most 8 um), 20 samples of the pulses bench at
+# ss_cold and 1.0 GHz: skew sigma of 3.0 to 5.1 ps per adjacent pair. A pair
+# holds two independent chains, and the rms of the two ends stands for all four.
+FIRST_CUT_PAIR_PS = (3.0, 5.1)
+FIRST_CUT_STAGES = 8
+FIRST_CUT_CIN1_FF = 10.0 * UNIT_CIN_FF / UNIT_CHARGE_FF
+FIRST_CUT_INSTANCE_MAX_UM = 8.0
+
+# Power budget of the four chains with their switch gates, at tt, 1.0 GHz and
+# 1.2 V. The charges are the ss_hot fit's, so they are scaled by the switch
+# slice's charge at tt over ss_hot (15.58 over 14.40 fF, same lambda_fit runs).
+POWER_BUDGET_MW = 5.0
+TT_CHARGE_SCALE = 15.58 / 14.40
+PATHS = 4
+POWER_VDD_V = 1.2
+POWER_FLO_HZ = 1.0e9
+
+# One gate finger per instance, so the schematic draws the per-instance
+# errors as often as the extracted layout, which has a device per finger.
+INSTANCE_MAX_UM = 2.0
+CIN1_STEP_FF = 0.5
+CIN1_MOST_FF = 60.0
+STAGES_MOST = 10
+
 
 def number(text):
     try:
@@ -61,9 +86,10 @@ def whole(text):
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python -m caltaper.size", description=__doc__.split(":")[0])
-    parser.add_argument("--lambda", dest="lam", type=number, required=True, help="C_out/C_in of the unit inverter")
-    parser.add_argument("--gamma", type=number, required=True, help="Gamma_N = C_L/C_in,1")
-    parser.add_argument("--stages", type=whole, help="force an even N instead of the edge choice")
+    parser.add_argument("--lambda", dest="lam", type=number, default=SS_HOT_LAMBDA,
+                        help="C_out/C_in of the unit inverter")
+    parser.add_argument("--gamma", type=number, help="Gamma_N = C_L/C_in,1, instead of the sizer's choice")
+    parser.add_argument("--stages", type=whole, help="force an even N instead of the sizer's choice")
     parser.add_argument("--load-ff", type=number, default=LOAD_FF, help="C_L, switch gate and wire (fF)")
     parser.add_argument("--unit-nmos-um", type=number, default=UNIT_NMOS_UM)
     parser.add_argument("--unit-pmos-um", type=number, default=UNIT_PMOS_UM)
@@ -81,7 +107,9 @@ def parse(argv):
                         help="delay sigma of one instance from its length draw, output rising")
     parser.add_argument("--length-fall-pct", type=number, default=LENGTH_FALL_PCT,
                         help="the same, output falling")
-    parser.add_argument("--instance-max-um", type=number, default=8.0, help="widest single instance")
+    parser.add_argument("--instance-max-um", type=number, default=INSTANCE_MAX_UM, help="widest single instance")
+    parser.add_argument("--power-budget-mw", type=number, default=POWER_BUDGET_MW,
+                        help="four chains with their switch gates at tt, 1.0 GHz")
     parser.add_argument("--count", type=whole, default=1_000_000, help="random taper sets for each N")
     parser.add_argument("--seed", type=whole, default=1)
     parser.add_argument("--benchmark", action="store_true", help="time the numba search against numpy")
@@ -89,7 +117,8 @@ def parse(argv):
     args = parser.parse_args(argv)
     try:
         args.lam = chain.check_lambda(args.lam)
-        args.gamma = chain.check_gamma(args.gamma)
+        if args.gamma is not None:
+            args.gamma = chain.check_gamma(args.gamma)
         if args.stages is not None:
             args.stages = chain.check_stages(args.stages, even=True)
         if args.count < 1:
@@ -97,7 +126,7 @@ def parse(argv):
         if args.repeat < 1:
             raise ValueError(f"--repeat must be at least 1, got {args.repeat}")
         for name in ("load_ff", "unit_nmos_um", "unit_pmos_um", "unit_cin_ff", "unit_charge_ff", "instance_max_um",
-                     "edge_max_ps", "last_taper_max"):
+                     "edge_max_ps", "last_taper_max", "power_budget_mw"):
             if getattr(args, name) <= 0:
                 raise ValueError(f"--{name.replace('_', '-')} must be above 0")
         for name in ("length_rise_pct", "length_fall_pct"):
@@ -124,7 +153,7 @@ def print_rows(rows, reference):
               f" {item['edge']:8.1f}  {' '.join(f'{r:.2f}' for r in item['tapers'])}")
 
 
-def nonscaling(args, rows, delays):
+def nonscaling(rows, delays, length_rise_pct=LENGTH_RISE_PCT, length_fall_pct=LENGTH_FALL_PCT):
     """Chain delay sigma from the per-instance length and width draws, for the
     switch gate's rising and falling edge. Stages alternate between a rising
     and a falling output, and the last stage's output is the gate edge."""
@@ -134,13 +163,77 @@ def nonscaling(args, rows, delays):
         for item, delay in zip(rows, delays):
             output_rising = gate_rising == ((len(rows) - item["stage"]) % 2 == 0)
             if output_rising:
-                length, width, count = args.length_rise_pct, item["pmos_um"], item["pmos_instances"]
+                length, width, count = length_rise_pct, item["pmos_um"], item["pmos_instances"]
             else:
-                length, width, count = args.length_fall_pct, item["nmos_um"], item["nmos_instances"]
+                length, width, count = length_fall_pct, item["nmos_um"], item["nmos_instances"]
             per_instance = chain.instance_sigma(width / count, length)
             total += chain.nonscaling_sigma([delay], [count], per_instance) ** 2
         sigmas[gate_rising] = math.sqrt(total)
     return sigmas
+
+
+def path_power_mw(tapers, lam, cin1_ff, unit_cin_ff=UNIT_CIN_FF, unit_charge_ff=UNIT_CHARGE_FF):
+    charge = chain.path_charge_ff(tapers, lam, cin1_ff, unit_charge_ff / unit_cin_ff)
+    return TT_CHARGE_SCALE * charge * 1e-15 * POWER_VDD_V ** 2 * POWER_FLO_HZ * 1e3
+
+
+def evaluate(cin1_ff, stages, lam, model, load_ff=LOAD_FF, instance_max_um=INSTANCE_MAX_UM,
+             unit_nmos_um=UNIT_NMOS_UM, unit_pmos_um=UNIT_PMOS_UM, unit_cin_ff=UNIT_CIN_FF,
+             unit_charge_ff=UNIT_CHARGE_FF, length_rise_pct=LENGTH_RISE_PCT, length_fall_pct=LENGTH_FALL_PCT):
+    """Edge, power and per-instance mismatch of one path at this C_in,1 and N."""
+    gamma = load_ff / cin1_ff
+    tapers = chain.exponential_taper(gamma, stages)
+    edge, delays = chain.predict_edge(tapers, lam, model)
+    widths = chain.stage_widths(tapers, cin1_ff, unit_nmos_um, unit_pmos_um, unit_cin_ff, instance_max_um)
+    return {
+        "cin1_ff": cin1_ff,
+        "stages": stages,
+        "gamma": gamma,
+        "tapers": tapers,
+        "last_taper": float(tapers[-1]),
+        "edge_ps": edge,
+        "delays": delays,
+        "widths": widths,
+        "deterministic": chain.figures_of_merit(tapers, lam)["deterministic"],
+        "nonscaling_ps": nonscaling(widths, delays, length_rise_pct, length_fall_pct)[True],
+        "power_mw": path_power_mw(tapers, lam, cin1_ff, unit_cin_ff, unit_charge_ff),
+    }
+
+
+def calibrate(lam, model):
+    """Threshold coefficient of chain.chain_sigma from the first cut's split,
+    taken on the rising gate edge because skew is taken between rising edges."""
+    first = evaluate(FIRST_CUT_CIN1_FF, FIRST_CUT_STAGES, lam, model,
+                     instance_max_um=FIRST_CUT_INSTANCE_MAX_UM)
+    pair = math.sqrt(sum(value ** 2 for value in FIRST_CUT_PAIR_PS) / len(FIRST_CUT_PAIR_PS))
+    coefficient = chain.threshold_coefficient(pair / math.sqrt(2), first["deterministic"],
+                                              FIRST_CUT_CIN1_FF, first["nonscaling_ps"])
+    return coefficient, first
+
+
+def candidates(lam, model, coefficient, stages_list=None, load_ff=LOAD_FF, instance_max_um=INSTANCE_MAX_UM):
+    stages_list = stages_list or range(2, STAGES_MOST + 1, 2)
+    found = []
+    for cin1 in np.arange(CIN1_STEP_FF, CIN1_MOST_FF + CIN1_STEP_FF / 2, CIN1_STEP_FF):
+        if cin1 > load_ff:
+            break
+        for stages in stages_list:
+            item = evaluate(float(cin1), stages, lam, model, load_ff, instance_max_um)
+            item["sigma_ps"] = chain.chain_sigma(item["deterministic"], item["cin1_ff"], coefficient,
+                                                 item["nonscaling_ps"])
+            item["pair_ps"] = math.sqrt(2) * item["sigma_ps"]
+            found.append(item)
+    return found
+
+
+def design(lam=SS_HOT_LAMBDA, model=None, power_budget_mw=POWER_BUDGET_MW, edge_max_ps=55.0,
+           last_taper_max=2.8):
+    """The chosen path: C_in,1 and N of least power times chain variance under
+    the edge, last-taper and power bounds."""
+    model = model or chain.EdgeModel(SS_HOT_RISE_INT_PS, SS_HOT_THRESHOLD_V, SS_HOT_VDD_V, INPUT_RISE_PS)
+    coefficient, _ = calibrate(lam, model)
+    return chain.pick_design(candidates(lam, model, coefficient), edge_max_ps, last_taper_max,
+                             power_budget_mw / PATHS)
 
 
 def run_search(args, stages_list, chosen):
@@ -184,13 +277,51 @@ def benchmark(args, stages):
     return 0 if same else 1
 
 
+def print_choice(args, coefficient, first, found, chosen):
+    pair = math.sqrt(sum(value ** 2 for value in FIRST_CUT_PAIR_PS) / len(FIRST_CUT_PAIR_PS))
+    print(f"\nThreshold term calibrated on the first cut (N = {FIRST_CUT_STAGES}, C_in,1 {FIRST_CUT_CIN1_FF:.2f} fF, "
+          f"J_d {first['deterministic']:.1f}): {pair:.2f} ps per pair, so {pair / math.sqrt(2):.2f} ps per chain "
+          f"of which {first['nonscaling_ps']:.2f} ps per instance, k = {coefficient:.3f} ps^2 fF")
+    print(f"Best C_in,1 for each N within a {args.edge_max_ps:g} ps edge, last taper {args.last_taper_max:g} and "
+          f"{args.power_budget_mw:g} mW for {PATHS} paths, by power x chain variance")
+    print(f"  {'N':>2} {'C_in,1':>7} {'Gamma_N':>7} {'last':>5} {'edge ps':>8} {'mW/path':>8} {'J_d':>6}"
+          f" {'inst. ps':>8} {'pair ps':>8}")
+    for stages in sorted({item["stages"] for item in found}):
+        try:
+            best = chain.pick_design([item for item in found if item["stages"] == stages], args.edge_max_ps,
+                                     args.last_taper_max, args.power_budget_mw / PATHS)
+        except ValueError:
+            print(f"  {stages:2d}  none")
+            continue
+        mark = "  chosen" if best is chosen else ""
+        print(f"  {stages:2d} {best['cin1_ff']:7.1f} {best['gamma']:7.2f} {best['last_taper']:5.2f} {best['edge_ps']:8.1f}"
+              f" {best['power_mw']:8.3f} {best['deterministic']:6.1f} {best['nonscaling_ps']:8.2f}"
+              f" {best['pair_ps']:8.2f}{mark}")
+
+
 def main(argv=None):
     args = parse(argv)
-    lam, gamma, model = args.lam, args.gamma, args.model
+    lam, model = args.lam, args.model
+
+    # choice of C_in,1 and N
+    coefficient, first = calibrate(lam, model)
+    chosen_design = None
+    if args.gamma is None:
+        found = candidates(lam, model, coefficient, load_ff=args.load_ff, instance_max_um=args.instance_max_um)
+        try:
+            chosen_design = chain.pick_design(found, args.edge_max_ps, args.last_taper_max,
+                                              args.power_budget_mw / PATHS)
+        except ValueError as error:
+            print(f"python -m caltaper.size: error: {error}", file=sys.stderr)
+            return 1
+        args.gamma = chosen_design["gamma"]
+    gamma = args.gamma
 
     print(f"Chain sizing at lambda {lam:g} and Gamma_N {gamma:g}")
     print(f"Edge model: t_r,int {model.rise_int_ps:g} ps, V_T {model.threshold_v:g} V, "
           f"VDD {model.vdd_v:g} V, {model.input_rise_ps:g} ps into the first stage")
+    if chosen_design is not None:
+        print_choice(args, coefficient, first, found, chosen_design)
 
     # constant-taper optima
     optima = {
@@ -214,7 +345,7 @@ def main(argv=None):
             print(f"python -m caltaper.size: error: {error}", file=sys.stderr)
             return 1
         by_edge = None
-    stages = args.stages or by_edge
+    stages = args.stages or (chosen_design["stages"] if chosen_design else by_edge)
 
     if args.benchmark:
         return benchmark(args, stages)
@@ -229,6 +360,8 @@ def main(argv=None):
               f"and edge {edge:.1f} ps <= {args.edge_max_ps:g} ps)")
     if args.stages:
         print(f"N forced to {args.stages}")
+    elif chosen_design:
+        print(f"N by power x chain variance: {stages}")
 
     chosen = chain.figures_of_merit(chain.exponential_taper(gamma, stages), lam)
     print(f"\nFOM cost of N = {stages} against the exponential optimum")
@@ -268,9 +401,9 @@ def main(argv=None):
           f"chain delay {sum(chosen_row['delays']):.1f} ps")
 
     # mismatch
-    sigmas = nonscaling(args, widths, chosen_row["delays"])
+    sigmas = nonscaling(widths, chosen_row["delays"], args.length_rise_pct, args.length_fall_pct)
     single = [dict(item, nmos_instances=1, pmos_instances=1) for item in widths]
-    single_sigmas = nonscaling(args, single, chosen_row["delays"])
+    single_sigmas = nonscaling(single, chosen_row["delays"], args.length_rise_pct, args.length_fall_pct)
     print("\nDeterministic jitter")
     print(f"  equation 10 sum (area-scaled threshold term): {chosen_row['deterministic']:.1f} "
           "times the unloaded first inverter's variance")

@@ -1,21 +1,28 @@
 Chain sizing
 ============
 
-Each of the four paths drives its switch through ct_path, a chain of eight
+Each of the four paths drives its switch through two ct_half cells whose
+input, gate node and baseband node are strapped. A ct_half is a chain of four
 inverters with the exponential taper rho_i = Gamma_N^(2i/(N(N+1))) of the
 chain paper ("Inverter Chain Buffer Optimization for N-path Filter Switch
 Drivers and Validation through Simulations in 22nm FD-SOI Technology",
-Section II.C). The first stage draws 10 fF of charge from ct_gate, and the
-last one drives the 180 um switch gate and its estimated 20 fF of wire. With
-both counted in the same units (see below) that makes Gamma_N = 30.9.
+Section II.C), and half of the switch (four 22.5 um instances). The path's
+first stage is 40 fF as load (49.3 fF as charge, see below) and its last stage
+drives the 180 um switch gate and its estimated 20 fF of wire, 250.4 fF in all.
+That makes Gamma_N = 6.26.
 
-The schematic is generated, not drawn. ``xschem/ct_path_gen.py`` takes the
-fitted unit inverter from ``caltaper/size.py``, picks N with the sizer and
-writes ``xschem/ct_path.sch`` with the reason for every size beside the
-device. To change a size we change the fit or the generator's inputs and run::
+The layout places the eight halves in two rows, A B C D over D C B A, and
+``spice/ct_drivers.spice`` holds them in the same order, so LVS compares like
+with like. ``make`` writes ``build/netlist/ct_drivers.spice`` as the ct_half
+netlist followed by that file, because sign-off reads a cell from one file.
 
-    .venv/bin/python xschem/ct_path_gen.py
-    make build/netlist/ct_path.spice
+The schematic is generated, not drawn. ``xschem/ct_half_gen.py`` asks the
+sizer for C_in,1 and N and writes ``xschem/ct_half.sch`` with the reason for
+every size beside the device. To change a size we change the sizer's inputs
+and run::
+
+    .venv/bin/python xschem/ct_half_gen.py
+    make netlists
 
 A test fails when the committed schematic differs from what the generator
 writes.
@@ -23,70 +30,50 @@ writes.
 Stages
 ------
 
-The unit inverter is a 1 um nmos and a 2.4 um pmos at L = 0.13 um. The pmos
-ratio gives equal rise and fall at the switch gate at ss_hot (47.5 ps both
-ways in the path check below). Every stage is at least two separate
-instances, and the big ones are split into instances of at most 8 um, always
-an even number so that the two layout halves of a path get the same devices.
+The unit inverter is a 1 um nmos and a 2.4 um pmos at L = 0.13 um. Every
+device is split into instances of one finger of at most 2 um, and each half
+holds half of them. The kit draws its length (2 nm) and width (4 nm) errors
+once per instance, and Magic extracts every finger as its own device, so the
+schematic and the extracted block average the same number of draws.
 
-.. list-table:: ct_path at N = 8, from ``python -m caltaper.size --lambda 0.7393 --gamma 30.9``
+.. list-table:: One path at N = 4, from ``python -m caltaper.size``; each ct_half holds half of every row
    :header-rows: 1
 
    * - Stage
      - rho_i
      - C_in as load (fF)
-     - nmos (um, instances)
-     - pmos (um, instances)
+     - nmos (um, instances per half)
+     - pmos (um, instances per half)
    * - 1
-     - 1.100
-     - 8.10
-     - 1.57, 2
-     - 3.76, 2
+     - 1.201
+     - 40.00
+     - 7.73, 2
+     - 18.55, 5
    * - 2
-     - 1.210
-     - 8.91
-     - 1.72, 2
-     - 4.13, 2
+     - 1.443
+     - 48.05
+     - 9.28, 3
+     - 22.28, 6
    * - 3
-     - 1.331
-     - 10.79
-     - 2.08, 2
-     - 5.00, 2
+     - 1.734
+     - 69.35
+     - 13.40, 4
+     - 32.16, 9
    * - 4
-     - 1.464
-     - 14.35
-     - 2.77, 2
-     - 6.66, 2
-   * - 5
-     - 1.610
-     - 21.02
-     - 4.06, 2
-     - 9.74, 2
-   * - 6
-     - 1.771
-     - 33.84
-     - 6.54, 2
-     - 15.69, 2
-   * - 7
-     - 1.949
-     - 59.95
-     - 11.58, 2
-     - 27.80, 4
-   * - 8
-     - 2.143
-     - 116.82
-     - 22.57, 4
-     - 54.17, 8
+     - 2.083
+     - 120.23
+     - 23.23, 6
+     - 55.75, 14
    * - switch
      -
      - 250.4 with wire
-     - 180, 8 of 22.5 um (8 fingers)
+     - 180, 4 of 22.5 um (8 fingers) per half
      -
 
 The switch's on-resistance is 3.6 ohm at tt and 5.2 ohm at ss_hot, from an
-operating point of one ct_path with its input high and 1 mA through the
-switch (direct ngspice run on the schematic netlist, outside the sign-off
-configuration).
+operating point of one first-cut path with its input high and 1 mA through
+the switch (direct ngspice run on the schematic netlist). The switch is the
+same 180 um, now as eight instances over two halves.
 
 Unit inverter fit
 -----------------
@@ -163,13 +150,120 @@ simulated one. V_T is a fitted parameter of the model and comes out near
 half the supply, well above the device threshold, because the model's
 current rises linearly above V_T.
 
+Choice of C_in,1 and N
+----------------------
+
+The first cut used N = 8 from C_in,1 = 8.1 fF (Gamma_N 30.9), the smallest
+even N that met the edge bound. Its chains-only mismatch split (20 samples
+of the pulses bench at ss_cold and 1.0 GHz, mismatch in the four ct_path
+alone) gave 3.0 to 5.1 ps of skew sigma per pair, against a budget of 1.5 ps
+for the chains. Small first stages were the cause, because the threshold
+error of a stage falls only as one over the root of its gate area.
+
+The sizer now picks C_in,1 and N together. For every C_in,1 from 0.5 to
+60 fF in steps of 0.5 fF and every even N up to 10 it predicts the gate edge
+at ss_hot (equation 12), the path's power at tt and the chain's delay sigma,
+and takes the design of least power times variance, the deterministic-jitter
+figure of merit of the chain paper, under three bounds:
+
+- a predicted 20 to 80% gate edge of at most 55 ps at ss_hot, which leaves
+  15 ps of the specification's 70 ps for extraction;
+- a last taper of at most 2.8;
+- 5 mW for the four paths with their switch gates at tt, 1.0 GHz and 1.2 V,
+  the chains' share of the 10.5 mW core budget.
+
+The chain's delay sigma has two terms in quadrature. The threshold term is
+k J_d / C_in,1, where J_d is the sum of equation 10 (in units of the
+unloaded first inverter) and k is calibrated on the first cut's split. The
+per-instance term comes from the kit's length and width draws, which do not
+shrink with area. For each stage it is the stage delay times the delay
+change of one sigma of length (1.20% for a rising output, 0.07% for a
+falling one, lambda_fit at ss_cold), over the root of the number of
+instances. Skew is taken between rising gate edges, so the rising edge's
+sigma counts, and a pair holds two independent chains (a factor of root 2).
+
+The calibration takes the rms of the split's two ends, 4.18 ps per pair,
+so 2.96 ps per chain. The first cut's per-instance term was 0.76 ps, which
+leaves k = 2.01 ps^2 fF for the threshold term.
+
+Path power is C V^2 f of every stage input as charge, every stage output's
+own lambda C_in, and C_L, with the ss_hot charges scaled to tt by the switch
+slice's charge (15.58 over 14.40 fF). For the first cut this gives 1.23 mW
+a path against 1.17 mW measured for one path with its gate at tt.
+
+.. list-table:: Best C_in,1 for each N, ``python -m caltaper.size`` (lambda 0.739, edge model at ss_hot)
+   :header-rows: 1
+
+   * - N
+     - C_in,1 (fF as load)
+     - Gamma_N
+     - Last taper
+     - Predicted edge (ps)
+     - Power a path (mW)
+     - J_d
+     - Per-instance term (ps)
+     - Predicted skew sigma a pair (ps)
+   * - 2
+     - none meets the edge bound
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - 4 (chosen)
+     - 40.0
+     - 6.26
+     - 2.08
+     - 47.5
+     - 1.243
+     - 25.4
+     - 0.22
+     - 1.63
+   * - 6
+     - 17.5
+     - 14.31
+     - 2.14
+     - 48.4
+     - 1.249
+     - 29.9
+     - 0.34
+     - 2.66
+   * - 8
+     - 8.0
+     - 31.30
+     - 2.15
+     - 48.7
+     - 1.227
+     - 32.9
+     - 0.52
+     - 4.14
+
+Power binds at every N, because both terms of the variance fall as C_in,1
+grows while power grows more slowly. Fewer stages leave more of the budget
+to the first stage, so N = 4 at 40 fF wins, and its last taper of 2.08 keeps
+the edge at 47.5 ps. Splitting every device into one-finger instances takes
+the per-instance term from 0.87 ps (one instance per device) to 0.22 ps, so
+the threshold term now dominates. With a 4.6 mW budget the sizer would pick
+N = 4 at 33 fF and predict 1.81 ps a pair.
+
+The first stage now draws 49.3 fF of charge plus 10 fF of wire from ct_gate,
+five times the first cut's load. The first cut's ct_gate (a 3 um pmos and a
+2 um nmos at its output) cannot drive it. At ss_hot its output reaches only
+0.79 V and every gate pulse is lost. ct_gate is sized with the combiner, so
+the runs below use the combiner's larger output stage (three 4 um pmos and
+three 4 um nmos instances) in place of the first cut's. Note also that the
+model takes a 67 ps edge into the first stage, and a slower edge turns the
+first stage's threshold error into more delay than equation 10 counts.
+
 What changed from FD-SOI
 ------------------------
 
 The chain paper sized its chains in 22 nm FD-SOI (Sections IV and V). Our
 bulk unit has a larger lambda, which pushes both FOM optima of equations 13
 and 14 up, and an intrinsic edge eight times slower, which makes the edge
-row rather than the FOMs decide N.
+row and the power budget rather than the FOMs decide N.
 
 .. list-table::
    :header-rows: 1
@@ -191,87 +285,90 @@ row rather than the FOMs decide N.
      - 16.57 ps, 0.542 V at 1.08 V
    * - Gamma_N
      - 100
-     - 30.9
+     - 6.26 (30.9 in the first cut)
    * - N
      - 4 for FOM_PJs (taper 3.16)
-     - 8 by the edge bound (3 and 4 by the FOMs)
+     - 4 by power times variance under the edge bound (8 in the first cut)
 
-Choice of N
------------
-
-At our Gamma_N the FOM optima are N = 3 for FOM_PJs and N = 4 for FOM_PJd.
-Their last tapers are 5.56 and 3.94, and the model predicts 106 and 79 ps of
-gate edge at ss_hot, far over the specification's 70 ps. We keep 55 ps on the
-schematic with wire loads and leave 15 ps for extraction. The sizer therefore
-takes the smallest even N (even keeps the pulse polarity) whose last taper
-Gamma_N^(2/(N+1)) is at most 2.8 and whose predicted ss_hot edge is at most
-55 ps. N = 6 has a last taper of 2.67 but predicts 57.3 ps, so N = 8 is chosen
-(48.6 ps predicted).
-
-.. list-table:: Exponential tapers at Gamma_N 30.9 and lambda 0.739, edge model at ss_hot, FOMs relative to N = 8
-   :header-rows: 1
-
-   * - N
-     - Last taper
-     - Predicted edge (ps)
-     - Predicted delay (ps)
-     - Power (f VDD^2 C_in,1)
-     - FOM_PJs
-     - FOM_PJd
-   * - 3
-     - 5.56
-     - 105.9
-     - 251
-     - 44.4
-     - 0.344
-     - 0.610
-   * - 4
-     - 3.94
-     - 78.7
-     - 271
-     - 52.6
-     - 0.416
-     - 0.566
-   * - 6
-     - 2.67
-     - 57.3
-     - 330
-     - 70.2
-     - 0.659
-     - 0.721
-   * - 8
-     - 2.14
-     - 48.6
-     - 397
-     - 88.7
-     - 1
-     - 1
-
-The edge choice costs 2.91 times the FOM_PJs of the exponential optimum
-(N = 3) and 1.77 times its FOM_PJd (N = 4). Most of it is power: the chain's
-own capacitance at N = 8 is 1.9 times C_L, against 0.4 times at N = 3. Note
-that these FOMs count dynamic power only, as in the chain paper.
-
-At equal power (the FOM ratio) the exponential taper at N = 8 has 0.938
-times the stochastic and 0.875 times the deterministic jitter of the
-constant taper with the same N. The random search (1,000,000 sets for each N
-up to N_c + 3 = 7, and N = 8) finds sets 26 to 28% better than the constant
-taper at N = 8. Those sets end on tapers of 3.4 to 4.2, so none of them meets
-the last-taper bound.
-
-A constant taper would have done better under the same bounds. At N = 4 its
-taper of 2.36 meets the 2.8 bound, the model predicts 52.3 ps, and its
-FOM_PJs and FOM_PJd are 0.47 and 0.69 times those of our chain. The path
-check below confirms 52.4 and 53.2 ps at ss_hot with 267 ps of delay and
-21% less supply current at tt. We keep the exponential taper because the
-specification names it as the technique of this design. The constant taper
-leaves only 2 ps of margin to the 55 ps target.
+At Gamma_N 6.26 the FOM optima of the exponential taper are N = 1 for
+FOM_PJs and N = 2 for FOM_PJd, whose last tapers of 6.26 and 3.40 predict
+118 and 70 ps of gate edge. At N = 4 and equal power the exponential taper
+has 0.954 times the stochastic and 0.933 times the deterministic jitter of
+the constant taper. The random search (1,000,000 sets for each N from 1 to
+5) finds sets 8% better than the constant taper at N = 4, ending on tapers
+of 2.2 to 2.5. A constant taper of 1.58 would predict a 39 ps edge at the
+same N, but draws 21% more power. We keep the exponential taper because the
+specification names it as the technique of this design.
 
 Check against the simulator
 ---------------------------
 
-We checked the edge model on one path alone at ss_hot before freezing the
-widths. The deck is a direct ngspice run in a scratch folder, not one of the
+Every figure below is from the schematic (ct_half from xschem, the levels
+above as SPICE, junction areas from the kit, estimated wire loads), run with
+``signoff sim`` on 1.0 GHz. The block's own bench is a product run. The
+whole-circuit runs use scratch copies of the configuration and netlists in
+which ct_drivers is a cell and, as said above, ct_gate has the combiner's
+larger output stage.
+
+.. list-table:: ct_drivers at N = 4, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Run
+   * - drivers.edge_max_ps (ct_drivers alone)
+     - 47.5 ps
+     - 47.3 ps
+     - ``signoff sim signoff/ct_drivers.toml drivers --corner ss_hot``
+   * - pulses.rise_max_ps, fall_max_ps
+     - 47.5 ps
+     - 49.6 ps, 50.2 ps
+     - pulses at ss_hot, whole circuit, scratch copy
+   * - pulses.rise_max_ps, fall_max_ps at ss_cold
+     -
+     - 45.6 ps, 46.6 ps
+     - pulses at ss_cold, whole circuit, scratch copy
+   * - skew sigma per pair (01, 12, 23, 30), mismatch in the eight ct_half alone
+     - 1.63 ps
+     - 1.99, 1.88, 1.65, 1.38 ps (rms 1.74 ps)
+     - pulses at ss_cold, 20 samples, scratch copy with ``mm_ok=0`` on every kit device of ct_rx, ct_latch and ct_gate
+   * - ct_drivers power, from its own supply
+     - 4.66 mW (4.97 mW with the chain inputs)
+     - 4.57 mW
+     - pulses at tt, scratch copy with ct_drivers on a supply of its own
+   * - pulses.power_mw, whole core
+     -
+     - 6.68 mW
+     - pulses at tt, scratch copy
+   * - filter.centre_loss_db at tt
+     -
+     - 1.41 dB
+     - filter at tt, scratch copy
+   * - filter.rejection_below_db, rejection_above_db
+     -
+     - 10.62, 9.47 dB at tt; 7.43, 7.27 dB at ss_cold; 10.77, 9.66 dB at ss_cold and 0.4 GHz
+     - filter at tt and ss_cold, scratch copy
+
+The chains-only split fell from 3.0 to 5.1 ps to 1.4 to 2.0 ps a pair, close
+to the sizer's 1.63 ps but still above the 1.5 ps budget in two pairs. A
+sigma from 20 samples has about 16% standard error, so the four pairs agree
+with one value near 1.7 ps. The power model counts the chain inputs to the
+chains, though ct_gate draws that charge, and without it lands within 2% of
+the drivers' own supply. The drivers bench has no wire loads on the gate
+nodes, because the extracted block carries its own, which is part of why
+it reads 2 to 3 ps faster than the whole circuit on the schematic.
+
+Not run yet: the pulses and filter benches at ff_cold and at 0.4 GHz apart
+from the ss_cold filter run, a mismatch run of the whole circuit, and any
+run with the committed first-cut ct_gate except pulses at tt (6.14 mW, edges
+34.4 and 33.2 ps) and ss_hot (gate pulses lost, as said above).
+
+First cut against the simulator
+-------------------------------
+
+We checked the edge model on one first-cut path (ct_path, a single cell
+per path) alone at ss_hot before freezing its widths. The deck is a direct ngspice run in a scratch folder, not one of the
 project's benches. A pulse source with 50 ps edges feeds two unit inverters
 and 8 fF of wire into ct_gate (b and en high), whose output carries 10 fF of
 wire into ct_path. The gate node g carries 20 fF, rf goes to vss through
@@ -320,27 +417,15 @@ edge, and the predicted gate edge moves by less than 0.1 ps between 45 and
 67 ps. At tt with a 1 GHz pulse the path draws 0.98 mA (1.17 mW), ct_gate and
 the two shaping inverters included.
 
-The netlist carries no junction areas, as xschem writes none. The kit's
+These runs show that the model holds within about 1 ps for chains of four
+to eight stages. The netlist carries no junction areas, as xschem writes none. The kit's
 sg13_lv devices compute them when ``as`` is zero. The runs print, for
 example, as = 5.12 pm^2 and ad = 4.28 pm^2 for one 22.5 um switch instance
 of 8 fingers and as = ad = 1.35 pm^2 for one 5.645 um nmos of stage 8,
-which is what the kit's formulas give.
-
-The whole circuit's gate edges are judged by the pulses bench (rows
-gate_rise and gate_fall). That bench was not run for this document, and
-no extracted chain exists yet.
-
-Mismatch
---------
-
-The sum of equation 10 at N = 8 is 32.9 times the variance of an unloaded
-first inverter. That is the area-scaled threshold term. The kit also draws a
-length (2 nm sigma) and width (4 nm) error for every instance, which does
-not shrink with area. From the ss_cold length sensitivity and the model's
-stage delays, the sizer puts this term at 0.76 ps on the rising gate edge and
-0.81 ps on the falling one for one chain. With one instance per device it
-would be 1.20 and 1.21 ps. Splitting the big stages is what buys the
-difference, because each instance draws its own error.
+which is what the kit's formulas give. ct_half relies on the same
+computation. A direct ngspice listing of its devices gives as = ad =
+0.68 pm^2 for one 1.99 um pmos of stage 4 and the same 5.12 and 4.27 pm^2
+for a switch instance.
 
 Random search benchmark
 -----------------------
@@ -389,7 +474,16 @@ give 3.6, 2.4, 4.24 and 2.69, and that N = 4 at lambda 0.5 and Gamma_N 100.
 Every taper's product must equal Gamma_N, for constant and exponential tapers
 and for every set that either search engine draws. A brute force over those
 same sets must give the search's best, and the search must find the chain
-paper's best sets at Gamma_N 100 within 15%. The fit must recover a known
-model, and text, NaN, negative or zero lambda, Gamma_N below 1, N below 1,
-an odd N, a garbled waveform file, missing columns and a dead output must all
-fail with a message.
+paper's best sets at Gamma_N 100 within 15%. The per-instance term must not
+fall with C_in,1 while the threshold term falls as its root, the calibration
+must give back the first cut's split, and the choice must take the least
+power times variance in either order and drop a candidate that misses any
+bound. The chosen design must be N = 4 at 40 fF with a last taper from 2.0
+to 2.25, and a tighter power budget must give a smaller C_in,1. The fit must
+recover a known model, and text, NaN, negative or zero lambda, Gamma_N below
+1, N below 1, an odd N, no design within the bounds, a garbled waveform file,
+missing columns and a dead output must all fail with a message.
+
+``tests/test_drivers.py`` checks the drivers bench's figure on synthetic gate
+pulses with known edges, the slow edge on the first or the last gate, and
+fails on a stuck gate, a missing or garbled file and a missing supply.

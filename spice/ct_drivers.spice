@@ -1,8 +1,20 @@
-* ct_drivers: four tapered chains and their shunt switches
+* ct_drivers: four tapered chains and their shunt switches, each path as two ct_half
 
+* Instances follow the layout, a top row A B C D over a bottom row D C B A
+* (A to D are paths 0 to 3), named by row and column. Each path's two halves
+* sit diagonally and share in, g and bb, so a linear gradient moves all four
+* paths alike.
 .subckt ct_drivers p0 p1 p2 p3 g0 g1 g2 g3 rf bb0 bb1 bb2 bb3 vdd vss
-x0 p0 g0 rf bb0 vdd vss ct_path
-x1 p1 g1 rf bb1 vdd vss ct_path
-x2 p2 g2 rf bb2 vdd vss ct_path
-x3 p3 g3 rf bb3 vdd vss ct_path
+
+* top row
+xtop0 p0 g0 rf bb0 vdd vss ct_half
+xtop1 p1 g1 rf bb1 vdd vss ct_half
+xtop2 p2 g2 rf bb2 vdd vss ct_half
+xtop3 p3 g3 rf bb3 vdd vss ct_half
+
+* bottom row
+xbot0 p3 g3 rf bb3 vdd vss ct_half
+xbot1 p2 g2 rf bb2 vdd vss ct_half
+xbot2 p1 g1 rf bb1 vdd vss ct_half
+xbot3 p0 g0 rf bb0 vdd vss ct_half
 .ends ct_drivers

@@ -24,7 +24,7 @@ cp2 p2 vss 10f
 cp3 p3 vss 10f
 .ends wl_comb
 
-* chain ends to the switch gates, and the rf node joining four switches
+* gate straps joining each path's two halves, and the rf spine between the rows
 .subckt wl_drivers g0 g1 g2 g3 rf vss
 cg0 g0 vss 20f
 cg1 g1 vss 20f

@@ -98,7 +98,8 @@ def test_every_random_set_has_product_gamma(engine, gamma, stages):
 def test_both_engines_draw_the_same_sets():
     fast = chain.random_tapers(54.0, 6, 5000, seed=7, engine="numba")
     plain = chain.random_tapers(54.0, 6, 5000, seed=7, engine="numpy")
-    assert np.array_equal(fast, plain)
+    # numba's exp and log may differ from numpy's in the last bit
+    assert np.allclose(fast, plain, rtol=1e-14, atol=0)
     assert not np.array_equal(fast, chain.random_tapers(54.0, 6, 5000, seed=8, engine="numba"))
 
 
@@ -189,6 +190,92 @@ def test_instance_sigma_adds_width_draw():
     assert chain.instance_sigma(40.0, 1.5) == pytest.approx(0.015, rel=1e-3)
 
 
+# power and the choice of C_in,1 and N
+
+def test_path_charge_known_answer():
+    # inputs 10 and 20 fF, so 1.2 x 30 as charge, 0.5 x 30 of own output and C_L 60 fF
+    assert chain.path_charge_ff([2.0, 3.0], 0.5, 10.0, 1.2) == pytest.approx(36 + 15 + 60)
+    assert chain.path_charge_ff([3.0, 2.0], 0.5, 10.0, 1.2) == pytest.approx(1.7 * 40 + 60)
+
+
+def test_threshold_term_falls_with_input_area():
+    small = chain.chain_sigma(25.0, 10.0, 2.0, 0.0)
+    large = chain.chain_sigma(25.0, 40.0, 2.0, 0.0)
+    assert small == pytest.approx(math.sqrt(5.0))
+    assert large == pytest.approx(small / 2)
+
+
+def test_per_instance_term_does_not_fall_with_area():
+    # with a zero threshold coefficient only the per-instance term is left, at any C_in,1
+    assert chain.chain_sigma(25.0, 10.0, 0.0, 0.3) == pytest.approx(0.3)
+    assert chain.chain_sigma(25.0, 400.0, 0.0, 0.3) == pytest.approx(0.3)
+    assert chain.chain_sigma(25.0, 40.0, 2.0, 0.3) == pytest.approx(math.sqrt(1.25 + 0.09))
+
+
+def test_threshold_coefficient_round_trip():
+    coefficient = chain.threshold_coefficient(2.96, 32.9, 8.11, 0.76)
+    assert coefficient == pytest.approx((2.96 ** 2 - 0.76 ** 2) * 8.11 / 32.9)
+    assert chain.chain_sigma(32.9, 8.11, coefficient, 0.76) == pytest.approx(2.96)
+    with pytest.raises(ValueError, match="leaves nothing"):
+        chain.threshold_coefficient(0.5, 32.9, 8.11, 0.76)
+
+
+def test_calibration_reproduces_the_first_cut_split():
+    coefficient, first = size.calibrate(size.SS_HOT_LAMBDA, SS_HOT)
+    sigma = chain.chain_sigma(first["deterministic"], size.FIRST_CUT_CIN1_FF, coefficient, first["nonscaling_ps"])
+    assert math.sqrt(2) * sigma == pytest.approx(math.sqrt((3.0 ** 2 + 5.1 ** 2) / 2), rel=1e-9)
+    assert first["stages"] == 8 and first["nonscaling_ps"] == pytest.approx(0.76, abs=0.01)
+
+
+def candidate(name, edge, power, sigma, last=2.0):
+    return {"name": name, "edge_ps": edge, "power_mw": power, "sigma_ps": sigma, "last_taper": last}
+
+
+def test_pick_design_takes_least_power_times_variance_in_either_order():
+    low_power = candidate("low power", 50.0, 1.0, 2.0)
+    low_sigma = candidate("low sigma", 50.0, 1.2, 1.5)
+    assert chain.pick_design([low_power, low_sigma], 55.0, 2.8, 1.25)["name"] == "low sigma"
+    assert chain.pick_design([low_sigma, low_power], 55.0, 2.8, 1.25)["name"] == "low sigma"
+
+
+@pytest.mark.parametrize("bound", ["edge", "power", "taper"])
+def test_pick_design_respects_every_bound(bound):
+    best = candidate("best", 50.0, 1.2, 1.0)
+    if bound == "edge":
+        best["edge_ps"] = 56.0
+    elif bound == "power":
+        best["power_mw"] = 1.3
+    else:
+        best["last_taper"] = 2.9
+    other = candidate("other", 54.0, 1.2, 1.5)
+    assert chain.pick_design([best, other], 55.0, 2.8, 1.25)["name"] == "other"
+    assert chain.pick_design([other, best], 55.0, 2.8, 1.25)["name"] == "other"
+
+
+def test_pick_design_fails_on_garbled_or_empty_input():
+    with pytest.raises(ValueError, match="no candidate"):
+        chain.pick_design([candidate("slow", 60.0, 1.0, 1.0)], 55.0, 2.8, 1.25)
+    with pytest.raises(ValueError, match="not finite"):
+        chain.pick_design([candidate("nan", float("nan"), 1.0, 1.0)], 55.0, 2.8, 1.25)
+    with pytest.raises(KeyError):
+        chain.pick_design([{"edge_ps": 50.0}], 55.0, 2.8, 1.25)
+
+
+def test_design_is_four_stages_at_40_femtofarads():
+    design = size.design()
+    assert (design["stages"], design["cin1_ff"]) == (4, 40.0)
+    assert 2.0 <= design["last_taper"] <= 2.25
+    assert design["edge_ps"] <= 55.0
+    assert design["power_mw"] <= size.POWER_BUDGET_MW / size.PATHS
+    assert np.prod(design["tapers"]) == pytest.approx(size.LOAD_FF / 40.0)
+
+
+def test_tighter_power_budget_gives_smaller_input():
+    tight = size.design(power_budget_mw=4.6)
+    assert tight["cin1_ff"] < 40.0
+    assert tight["power_mw"] <= 4.6 / size.PATHS
+
+
 def test_instance_counts_are_even():
     assert chain.instance_count(1.0, 8.0) == 2
     assert chain.instance_count(17.0, 8.0) == 4
@@ -241,7 +328,7 @@ def test_library_rejects_garbled_input(call, message):
     (["--lambda", "1", "--gamma", "40", "--stages", "six"], "not a whole number"),
     (["--lambda", "1", "--gamma", "40", "--count", "0"], "--count must be at least 1"),
     (["--lambda", "1", "--gamma", "40", "--threshold-v", "2"], "threshold"),
-    (["--gamma", "40"], "--lambda"),
+    (["--gamma", "40", "--power-budget-mw", "0"], "--power-budget-mw must be above 0"),
 ])
 def test_command_rejects_garbled_input(argv, message, capsys):
     with pytest.raises(SystemExit) as stop:
@@ -268,14 +355,32 @@ def test_command_benchmark_runs_both_engines(capsys):
     assert "same best sets: yes" in out
 
 
-def test_ct_path_schematic_is_generated_from_the_fit():
+def test_command_prints_the_design_choice(capsys):
+    assert size.main(["--count", "2000"]) == 0
+    out = capsys.readouterr().out
+    assert "Chain sizing at lambda 0.7393 and Gamma_N 6.26" in out
+    assert "N by power x chain variance: 4" in out
+    chosen = [line for line in out.splitlines() if line.endswith("  chosen")]
+    assert len(chosen) == 1 and chosen[0].split()[:2] == ["4", "40.0"]
+
+
+def test_command_fails_when_no_design_fits(capsys):
+    assert size.main(["--count", "2000", "--power-budget-mw", "1"]) == 1
+    assert "no candidate meets" in capsys.readouterr().err
+
+
+def test_ct_half_schematic_is_generated_from_the_sizer():
     sys.path.insert(0, str(ROOT / "xschem"))
     try:
-        import ct_path_gen
+        import ct_half_gen
     finally:
         sys.path.pop(0)
-    assert ct_path_gen.LAMBDA == size.SS_HOT_LAMBDA
-    assert (ROOT / "xschem" / "ct_path.sch").read_text() == ct_path_gen.build()
+    assert ct_half_gen.LAMBDA == size.SS_HOT_LAMBDA
+    text = (ROOT / "xschem" / "ct_half.sch").read_text()
+    assert text == ct_half_gen.build()
+    assert "N = 4" in text and "m=1 " in text and "ng=1 m=1 model=sg13_lv_pmos" in text
+    switches = [line for line in text.splitlines() if "name=MSW" in line]
+    assert len(switches) == 4 and all("w=22.5u" in line for line in switches)
 
 
 # lambda fit
