@@ -71,3 +71,26 @@ every corner and both clock ends. With the clocks aligned, q and qb still
 cross up to 8.9 ps apart at ss_hot. Scratch runs point at the slow ck edges
 (66 ps from 20 to 80% at ss_hot) rather than the latch itself. That is still
 open.
+
+Gate pulses lost at ss_hot behind the larger chain input
+--------------------------------------------------------
+
+With the chains resized to N = 4, the first stage of a path draws 49 fF of
+charge instead of 10 fF. The first cut's gate output stage (3 um pmos, 2 um
+nmos) could not drive that and its 10 fF of wire at ss_hot. p0 peaked at
+0.79 V, the first chain stage never switched, and the pulses bench saw no gate
+pulse at all (scratch runs of the whole circuit at ss_hot, confirmed by a
+direct ngspice probe of p0 and the first stage's output). A larger gate
+output stage, built from several separate instances, restored 50 ps gate
+edges at ss_hot. The chain and the gate are now sized against the same
+40 fF input.
+
+Sizer engines differing in the last bit
+---------------------------------------
+
+The test that the numba and numpy engines of the random taper search draw the
+same sets failed on this machine with the committed code. numba's exp and log
+differ from numpy's in the last bit (largest relative difference 5.7e-16), and
+the test compared exactly. It now compares the sets within a relative
+1e-14. The benchmark's comparison of the best set found by each engine still
+matches exactly.
