@@ -65,6 +65,11 @@ crossings: all
 	      || status=1; \
 	    grep -E '^(row|$$bench) ' build/crossings/$$corner.$$bench.log || status=1; \
 	  done; \
+	  echo "== drivers at $$corner"; \
+	  signoff sim crossings/ct_drivers.toml drivers --corner $$corner --samples 0 \
+	      --out build/crossings/$$corner.drivers > build/crossings/$$corner.drivers.log 2>&1 \
+	    || status=1; \
+	  grep -E '^(row|drivers) ' build/crossings/$$corner.drivers.log || status=1; \
 	done; \
 	exit $$status
 

@@ -2,6 +2,7 @@ caltaper filter: whole circuit with three tones on the RF port
 .param flo=1e9
 .param tclk={0.5/flo}
 .param tedge=83.3p
+.param ten=2n
 .param voc=63.2456m
 .param toffset=200e6
 
@@ -15,9 +16,10 @@ caltaper filter: whole circuit with three tones on the RF port
 vcore vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* en from the chip's logic
-vhigh high 0 {vdd}
-xen1 enb high vddb 0 sg13g2_inv_1
+* en from the chip's logic, low for the first ten so the receiver starts from
+* its equalised state
+vlogic enin 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+xen1 enb enin vddb 0 sg13g2_inv_1
 xen2 en enb vddb 0 sg13g2_inv_1
 
 * bench clock at twice the LO, 50 ps 20 to 80% edges

@@ -2,6 +2,7 @@ caltaper pulses: whole circuit, RF port terminated, no tone
 .param flo=1e9
 .param tclk={0.5/flo}
 .param tedge=83.3p
+.param ten=2n
 .param tsettle=15n
 .param tstop={tsettle+12/flo+20p}
 
@@ -15,9 +16,10 @@ caltaper pulses: whole circuit, RF port terminated, no tone
 vcore vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* en from the chip's logic
-vhigh high 0 {vdd}
-xen1 enb high vddb 0 sg13g2_inv_1
+* en from the chip's logic, low for the first ten so the receiver starts from
+* its equalised state
+vlogic enin 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+xen1 enb enin vddb 0 sg13g2_inv_1
 xen2 en enb vddb 0 sg13g2_inv_1
 
 * bench clock at twice the LO, 50 ps 20 to 80% edges
