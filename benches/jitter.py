@@ -67,7 +67,7 @@ DIVIDER_STATE = {"xdut.q": "0", "xdut.qb": "vdd"}
 CLOCK_AFTER = dict(DIVIDER_STATE, **{"xdut.ck": "vdd", "xdut.ckb": "0"})
 
 
-def path_stages():
+def path_stages(flat_drivers):
     stages = [
         Stage("rx1", "xdut.xrx.y", RISING, holds=DIVIDER_STATE, resistor="xdut.xrx.xrf"),
         Stage("rx2", "xdut.xrx.z", FALLING, sweep="xdut.xrx.y", holds=DIVIDER_STATE),
@@ -82,9 +82,12 @@ def path_stages():
         Stage("nand", "xdut.xcomb.x0.yb", FALLING, sweep="xdut.i", holds=CLOCK_AFTER),
         Stage("gate", "xdut.p0", RISING, sweep="xdut.xcomb.x0.yb", holds=CLOCK_AFTER),
     ]
+    # The extracted ct_drivers is flat, with the inner nodes named by labels
+    # in its top cell, so x1.s1 of the schematic reads x1_s1 there.
     previous = "xdut.p0"
+    separator = "_" if flat_drivers else "."
     for k in range(1, CHAIN_STAGES + 1):
-        output = "xdut.g0" if k == CHAIN_STAGES else f"xdut.xdrivers.xtop0.s{k}"
+        output = "xdut.g0" if k == CHAIN_STAGES else f"xdut.xdrivers.xtop0{separator}s{k}"
         stages.append(Stage(f"path{k}", output, RISING if k % 2 == 0 else FALLING,
                             sweep=previous, holds=CLOCK_AFTER))
         previous = output
@@ -111,7 +114,9 @@ class Setup:
                 raise MeasureError(f"{path}: no such file")
         self.includes = [self.header, self.netlist] + above + [self.pdk / STDCELL]
         self.cells = subcircuits("\n".join(spice_text(path) for path in [self.netlist] + above))
-        missing = [cell for cell in LEAF_CELLS if cell not in subcircuits(spice_text(self.netlist))]
+        leaves = subcircuits(spice_text(self.netlist))
+        self.flat_drivers = "ct_half" not in leaves
+        missing = [cell for cell in LEAF_CELLS if cell not in leaves]
         if missing:
             raise MeasureError(f"SIGNOFF_NETLIST holds no {', '.join(missing)}, so the bench's "
                                f"cell key must list {', '.join(LEAF_CELLS)}")
@@ -195,6 +200,7 @@ def noise_deck(setup, stage):
     middle = f"{setup.vdd / 2:.6g}"
     lines = [f"caltaper jitter: .noise of stage {stage.name}", GENERATED]
     lines += core_lines(setup, "dc 0 ac 1" if stage.sweep is None else "dc 0")
+    lines += ["", "* the header may ask for KLU, which has no .noise", ".options sparse"]
     lines += ["", "* held nodes"]
     for k, (node, level) in enumerate(stage.holds.items()):
         if node != stage.sweep:
@@ -240,6 +246,7 @@ def rhigh_deck(setup):
         "caltaper jitter: rhigh thermal noise",
         GENERATED,
         f".include {setup.header}",
+        ".options sparse",
         "* about 49 kohm at 27 C, so its noise reads near 28 nV/sqrt(Hz)",
         f"xr a 0 0 rhigh {RHIGH_SIZE} m=1",
         "ia 0 a dc 0 ac 1",
@@ -305,7 +312,7 @@ def stage_noise(setup, stage, figures):
 
 def compute():
     setup = Setup()
-    stages = path_stages()
+    stages = path_stages(setup.flat_drivers)
     setup.check_nodes(stages)
     figures = {"rhigh_noise_ratio": rhigh_check(setup)}
 

@@ -4,7 +4,8 @@ caltaper pulses: whole circuit, RF port terminated, no tone
 .param tedge=83.3p
 .param ten=2n
 .param tsettle=15n
-.param tstop={tsettle+12/flo+20p}
+.param cycles=8
+.param tstop={tsettle+cycles/flo+20p}
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice

@@ -28,5 +28,4 @@ xcbb3d bb3 vss cap_cmim w=67u l=67u m=1
 xwlrx ck ckb vss wl_rx
 xwldiv i ib q qb vss wl_div
 xwlcomb p0 p1 p2 p3 vss wl_comb
-xwldrivers g0 g1 g2 g3 rf vss wl_drivers
 .ends caltaper
