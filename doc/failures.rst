@@ -94,3 +94,39 @@ differ from numpy's in the last bit (largest relative difference 5.7e-16), and
 the test compared exactly. It now compares the sets within a relative
 1e-14. The benchmark's comparison of the best set found by each engine still
 matches exactly.
+
+g and bb shorted between paths in the mirrored row
+--------------------------------------------------
+
+The bottom row of ct_drivers is only mirrored in y, so a column's two halves
+put their taps at the same x. Where the top half's track lay below the bottom
+half's, the taps overlapped, and LVS reported g1 with g2, g0 with g3, bb1
+with bb2 and bb0 with bb3 shorted. Each row now jogs its taps to its own
+side.
+
+Bottom row off the rf spine
+---------------------------
+
+Magic's ``upsidedown`` flips a cell about its bounding box. When the input tap
+stopped setting the half's top edge, the box shrank by 0.4 um and every
+bottom-row rf strip and tap opened (LVS: 100 merged devices against 36). The
+script now measures the half's box, places the rows from it, and stops with an
+error if the box does not start at the origin.
+
+Paths 1 to 3 dead behind long input buses
+-----------------------------------------
+
+The first p0 to p3 buses ran round the array and carried about 50 fF of
+wiring each. At ss_hot the drivers bench's kit inverter left p1 to p3 peaking
+at 0.76 V, so g1 to g3 never rose. The buses moved into the channel between
+the rows on Metal5 with taps straight down, which cut them to 22 fF.
+
+Unequal input capacitance across the paths
+------------------------------------------
+
+With straps trimmed to the span of their taps, the taps at the row ends missed
+some crossings and the outer p tracks had no neighbour, so the paths' input
+capacitance differed by up to 7.5%. Wider dummies made it worse (4.4%),
+because a wide neighbour couples more. Full-width straps and two vss dummies
+of the same width at each end of the group brought every path within 0.6% of
+the mean.

@@ -1,0 +1,109 @@
+ct_drivers layout
+=================
+
+ct_drivers is the only drawn block. ``layout/ct_drivers.tcl`` draws it in
+Magic with the kit's device generators, and ``make layout`` writes
+``build/gds/ct_drivers.gds``, which is never committed. The schematic that
+LVS compares with is ``build/netlist/ct_drivers.spice``, the ct_half netlist
+followed by ``spice/ct_drivers.spice``.
+
+.. image:: ct_drivers_layout.png
+   :width: 100%
+
+Array
+-----
+
+ct_half is drawn once and placed eight times in two rows, A B C D over
+D C B A (A to D are paths 0 to 3). The lower row is mirrored in y, so every
+switch drain meets one Metal1 rf spine between the rows. Each path's two
+halves sit diagonally, so all four centroids fall on the array centre and a
+linear gradient in x or y moves the four paths alike.
+
+In a half, each stage's one-finger devices are drawn as one multi-finger
+device with its gates joined, so neighbouring fingers share diffusion. Magic
+still extracts one device per finger. The switch is four 22.5 um devices of
+eight fingers under the chain, sources on the rf strips and drains on the bb
+bar. A substrate tie row runs under each vss rail and an n-well tie row under
+each vdd rail, within 20 um of every N+ area.
+
+The channel between the rows holds every strap, and every strap runs the full
+width of the array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Layer
+     - Width
+     - Taps
+   * - p0 to p3
+     - Metal5
+     - 0.4 um, two vss dummies of the same width at each end of the group
+     - Metal4, straight down from the first stage
+   * - g0 to g3
+     - Metal3, over the rf spine
+     - 0.6 um
+     - Metal4
+   * - bb0 to bb3
+     - Metal3, over the rf spine
+     - 1.6 um
+     - Metal2
+
+The halves of A and D sit three column pitches apart and those of B and C one.
+Straps trimmed to their taps would give A and D about 10 fF more than B and
+C, a fixed skew near 0.5 ps in the pattern +, 0, -, 0. With full-width
+straps every path has the same length, layers and crossings. Top-row taps
+jog to one side and bottom-row taps to the other, because the mirrored rows
+put a column's two taps at the same x.
+
+Every port is labelled on metal in the top cell, in the schematic's order.
+The inner stage outputs of each half carry top-cell labels (``xtop0_s1`` to
+``xbot3_s3``) on small patches of their own Metal2, because the flat
+extracted netlist names a net only from a top-cell label, and the jitter
+bench probes path 0's stages.
+
+Results
+-------
+
+From ``signoff run signoff/ct_drivers.toml`` on the drawn block (extracted,
+capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - DRC, the kit's main and extra KLayout rules
+     - 0 errors
+   * - LVS
+     - match
+   * - Area
+     - 7214 um^2
+   * - Extracted wiring capacitance
+     - 800 fF
+   * - gate_edge at ss_hot, 1.0 GHz LO
+     - 52.5 ps (limit 70 ps)
+   * - Layout fault (no substrate tie row)
+     - caught by DRC (LU.b)
+
+The extracted netlist holds 648 MOS against the schematic's 424 instances.
+The chain keeps its 49 devices a half, and each half's four switches become
+32 finger devices. No device carries an ``m=``, and the nets are the
+schematic's 39. Chain widths come out up to 0.3% wide (1.855 um is drawn as
+1.86 um), within the 1% that LVS allows.
+
+``make layout-check`` extracts the block and prints each path's centroid and
+the wiring capacitance of its input and gate nets, which must lie within 2% of
+the four-path mean. A coupling capacitor counts for both of its nets.
+
+::
+
+   path  centroid_x_um  centroid_y_um  input_fF  dev_%  gate_fF  dev_%
+      0         60.440          0.000     22.08  +0.10    62.02  +0.14
+      1         60.440          0.000     21.97  -0.40    61.87  -0.10
+      2         60.440          0.000     21.99  -0.28    61.82  -0.18
+      3         60.440          0.000     22.18  +0.58    62.02  +0.14
+   mean                                   22.05           61.93
+
+Extraction is capacitance only, so the resistance of the bb and g straps is
+not simulated.
