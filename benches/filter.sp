@@ -5,6 +5,7 @@ caltaper filter: whole circuit with three tones on the RF port
 .param ten=2n
 .param voc=63.2456m
 .param toffset=200e6
+.param tstart={flo > 0.7e9 ? 32n : 78n}
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice
@@ -35,9 +36,10 @@ rload rf 0 50
 
 xdut clk en rf vdd 0 caltaper
 
-* 30 ns of settling, about eight baseband time constants, then a 10 ns window
-* that holds whole periods of all three tones at both LO ends
-.tran 5p 40n 30n
+* The window starts after the duty loop has settled (as in the pulses bench)
+* and after at least 30 ns, about eight baseband time constants. Its 10 ns
+* hold whole periods of all three tones at both LO ends.
+.tran 5p {tstart+10n} {tstart}
 
 .control
 set wr_singlescale

@@ -44,6 +44,7 @@ class Stage:
     sweep: str = None
     holds: dict = field(default_factory=dict)
     resistor: str = None
+    ties: list = field(default_factory=list)
 
 
 # ngspice has no periodic noise analysis and its devices are silent in
@@ -64,6 +65,11 @@ class Stage:
 # inverter from db (the slave's q) to i, with ib held in the same way. Slave
 # outputs are held as before i rises, so the divider loop is open in every run.
 DIVIDER_STATE = {"xdut.q": "0", "xdut.qb": "vdd"}
+
+# At a static point ck and ckb rest at the rails, and the duty loop's
+# integrator would run to a rail, so the noise runs hold it at the first pair's
+# diode node, where the reset leaves it and the correction pair injects nothing.
+DUTY_LOOP_TIE = ("xdut.xrx.c", "xdut.xrx.d1")
 CLOCK_AFTER = dict(DIVIDER_STATE, **{"xdut.ck": "vdd", "xdut.ckb": "0"})
 
 
@@ -84,12 +90,16 @@ def path_stages(flat_drivers):
     ]
     # The extracted ct_drivers is flat, with the inner nodes named by labels
     # in its top cell, so x1.s1 of the schematic reads x1_s1 there.
+    # Path 0 is two halves, xtop0 and xbot3, that share p0 and g0. The bottom
+    # half's copy of a swept inner node is tied to it, so both halves switch
+    # together into g0 as they do in operation.
     previous = "xdut.p0"
     separator = "_" if flat_drivers else "."
     for k in range(1, CHAIN_STAGES + 1):
         output = "xdut.g0" if k == CHAIN_STAGES else f"xdut.xdrivers.xtop0{separator}s{k}"
+        ties = [] if k == 1 else [(f"xdut.xdrivers.xbot3{separator}s{k - 1}", previous)]
         stages.append(Stage(f"path{k}", output, RISING if k % 2 == 0 else FALLING,
-                            sweep=previous, holds=CLOCK_AFTER))
+                            sweep=previous, holds=CLOCK_AFTER, ties=ties))
         previous = output
     return stages
 
@@ -123,8 +133,11 @@ class Setup:
 
     def check_nodes(self, stages):
         """A held node that does not exist would be made by its source and hold nothing."""
+        for node in DUTY_LOOP_TIE:
+            check_node(self.cells, "caltaper", node.removeprefix("xdut."))
         for stage in stages:
-            for node in [stage.output, stage.sweep, *stage.holds]:
+            twins = [node for pair in stage.ties for node in pair]
+            for node in [stage.output, stage.sweep, *stage.holds, *twins]:
                 if node is not None:
                     check_node(self.cells, "caltaper", node.removeprefix("xdut."))
             if stage.resistor is not None:
@@ -201,6 +214,9 @@ def noise_deck(setup, stage):
     lines = [f"caltaper jitter: .noise of stage {stage.name}", GENERATED]
     lines += core_lines(setup, "dc 0 ac 1" if stage.sweep is None else "dc 0")
     lines += ["", "* the header may ask for KLU, which has no .noise", ".options sparse"]
+    lines += ["", "* duty loop broken at its integrator", f"vtie {DUTY_LOOP_TIE[0]} {DUTY_LOOP_TIE[1]} 0"]
+    for k, (node, partner) in enumerate(stage.ties):
+        lines.append(f"vtwin{k} {node} {partner} 0")
     lines += ["", "* held nodes"]
     for k, (node, level) in enumerate(stage.holds.items()):
         if node != stage.sweep:

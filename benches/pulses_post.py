@@ -15,4 +15,4 @@ def compute():
 
 
 if __name__ == "__main__":
-    sys.exit(measure.post("pulses_post", compute))
+    sys.exit(measure.post("pulses_post", compute, partial=True))

@@ -17,6 +17,11 @@ rclk clksrc pad 50
 
 * receiver loaded by the divider
 xrx pad en ck ckb vdd 0 ct_rx
+
+* Without a clock ck and ckb rest at the rails and the duty loop's integrator
+* would run to a rail, so it is held at the first pair's diode node, where the
+* reset leaves it and the correction pair injects nothing.
+vtie xrx.c xrx.d1 0
 xdiv ck ckb i ib q qb vdd 0 ct_div
 xwlrx ck ckb 0 wl_rx
 

@@ -11,8 +11,10 @@ caltaper startup: receiver and divider from a supply ramp, then en low and high
 * supply ramps from 0 to vdd in 20 ns
 vramp vdd 0 pwl(0 0 20n {vdd})
 
-* en follows the ramp, then falls at 80 ns and rises at 100 ns
-vlogic enin 0 pwl(0 0 20n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd})
+* en follows the ramp, then falls at 120 ns and rises at 140 ns. The duty
+* loop needs up to about 70 ns after en rises at a 0.8 GHz clock, and the
+* last 15 ns of each segment give the settled duty.
+vlogic enin 0 pwl(0 0 20n {vdd} 120n {vdd} 120.1n 0 140n 0 140.1n {vdd})
 xen1 enb enin vdd 0 sg13g2_inv_1
 xen2 en enb vdd 0 sg13g2_inv_1
 
@@ -28,12 +30,12 @@ xwlrx ck ckb 0 wl_rx
 xwldiv i ib q qb 0 wl_div
 xwlcomb p0 p1 p2 p3 0 wl_comb
 
-.tran 10p 150n
+.tran 10p 240n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(clksrc) v(en) v(i) v(ib) v(q) v(qb) v(vdd)
+wrdata startup.dat v(clksrc) v(en) v(i) v(ib) v(q) v(qb) v(vdd) v(ck) v(ckb)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider ready time after the supply ramp and after en rises (startup and divstart benches)."""
+"""Divider ready time and ck duty settling after the supply ramp and after en rises (startup and divstart benches)."""
 
 import sys
 
@@ -10,7 +10,7 @@ def compute(name):
     vdd = measure.env_number("SIGNOFF_VDD")
     flo = measure.env_number("SIGNOFF_FLO")
     path = measure.signoff_file(name)
-    columns = measure.read_wrdata(path, measure.STARTUP_COLUMNS)
+    columns = measure.read_wrdata(path, measure.startup_columns(path))
     return measure.startup_figures(columns, vdd, flo)
 
 
@@ -18,4 +18,4 @@ if __name__ == "__main__":
     if len(sys.argv) > 2:
         sys.exit("usage: startup_post.py [FILE.dat]")
     name = sys.argv[1] if len(sys.argv) > 1 else "startup.dat"
-    sys.exit(measure.post("startup_post", lambda: compute(name)))
+    sys.exit(measure.post("startup_post", lambda: compute(name), partial=True))

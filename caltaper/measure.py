@@ -13,6 +13,7 @@ PULSES_COLUMNS = ("time", "v(g0)", "v(g1)", "v(g2)", "v(g3)",
 FILTER_COLUMNS = ("time", "v(rf)")
 STARTUP_COLUMNS = ("time", "v(clksrc)", "v(en)", "v(i)", "v(ib)",
                    "v(q)", "v(qb)", "v(vdd)")
+STARTUP_DUTY_COLUMNS = STARTUP_COLUMNS + ("v(ck)", "v(ckb)")
 
 RISING = 1
 FALLING = -1
@@ -38,6 +39,8 @@ AMPLITUDE_FLOOR = 1e-5
 READY_PERIODS = 10
 CLOCK_TOLERANCE = 0.01
 SUPPLY_SETTLED = 0.95
+DUTY_TOLERANCE = 0.2e-12
+DUTY_TAIL = 15e-9
 
 
 class MeasureError(Exception):
@@ -489,8 +492,58 @@ def ready_time(clock_rises, toggles_i, toggles_q, start, stop, segment):
     return float(begins[first])
 
 
+def startup_columns(path):
+    """Columns of a startup file: with v(ck) and v(ckb) where its header has them."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+    except (OSError, UnicodeDecodeError):
+        return STARTUP_COLUMNS
+    return STARTUP_DUTY_COLUMNS if len(header) == len(STARTUP_DUTY_COLUMNS) else STARTUP_COLUMNS
+
+
+def duty_errors(time, ck, ckb, period):
+    """High time of ck against ckb less half a clock period, for each cycle by its rising crossing.
+
+    The latches switch where ck and ckb cross, so the duty is taken from the
+    zero crossings of ck - ckb rather than from ck at half supply.
+    """
+    difference = ck - ckb
+    rises = crossings(time, difference, 0.0, RISING)
+    falls = crossings(time, difference, 0.0, FALLING)
+    index = np.searchsorted(falls, rises, side="right")
+    whole = index < falls.size
+    rises, index = rises[whole], index[whole]
+    return rises, falls[index] - rises - period / 2
+
+
+def duty_settle(moments, errors, start, stop, segment):
+    """First cycle after which every duty lies within DUTY_TOLERANCE of the segment's settled duty.
+
+    The settled duty is the mean over the last DUTY_TAIL of the segment, and
+    the segment fails unless its duty has settled before that tail begins.
+    """
+    where = f"segment {segment} ({start * 1e9:.3f} to {stop * 1e9:.3f} ns)"
+    inside = (moments >= start) & (moments < stop)
+    moments, errors = moments[inside], errors[inside]
+    tail = moments >= stop - DUTY_TAIL
+    if tail.sum() < READY_PERIODS:
+        raise MeasureError(f"{where} holds fewer than {READY_PERIODS} ck cycles in its "
+                           f"last {DUTY_TAIL * 1e9:g} ns")
+    settled = float(errors[tail].mean())
+    outside = np.flatnonzero(np.abs(errors - settled) > DUTY_TOLERANCE)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first >= moments.size or moments[first] >= stop - DUTY_TAIL:
+        raise MeasureError(f"{where}: the ck duty has not settled within "
+                           f"{DUTY_TOLERANCE * 1e12:g} ps before its last {DUTY_TAIL * 1e9:g} ns")
+    return float(moments[first]), settled
+
+
 def startup_figures(columns, vdd, flo):
-    time, clock, en, i, ib, q, qb, supply = columns
+    if len(columns) not in (len(STARTUP_COLUMNS), len(STARTUP_DUTY_COLUMNS)):
+        raise MeasureError(f"{len(columns)} columns, expected {len(STARTUP_COLUMNS)} "
+                           f"or {len(STARTUP_DUTY_COLUMNS)} with v(ck) and v(ckb)")
+    time, clock, en, i, ib, q, qb, supply = columns[:len(STARTUP_COLUMNS)]
     if abs(time[0]) > 1e-12:
         raise MeasureError(f"run starts at {time[0] * 1e9:.4f} ns, expected t = 0")
     if supply[-1] < SUPPLY_SETTLED * vdd:
@@ -537,6 +590,25 @@ def startup_figures(columns, vdd, flo):
             problems.append(str(error))
     if not problems:
         figures["ready_ns"] = max(figures.values())
+
+    # duty timed like ready_ns, from the start of the ramp and from en rising
+    if len(columns) == len(STARTUP_DUTY_COLUMNS):
+        moments, errors = duty_errors(time, *columns[len(STARTUP_COLUMNS):], period)
+        settle = {}
+        segments = [("A", 0.0, stop_a)] + ([("B", start_b, time[-1])] if start_b is not None else [])
+        for segment, start, stop in segments:
+            try:
+                moment, settled = duty_settle(moments, errors, start, stop, segment)
+            except MeasureError as error:
+                problems.append(str(error))
+                continue
+            settle[segment] = (moment - start) * 1e9
+            figures["duty_ps"] = settled * 1e12
+        if len(settle) == len(segments):
+            figures["duty_settled_ramp_ns"] = settle["A"]
+            if "B" in settle:
+                figures["duty_settled_en_ns"] = settle["B"]
+            figures["duty_settled_ns"] = max(settle.values())
     return figures, problems
 
 
@@ -551,8 +623,13 @@ def format_figure(name, value):
     return f"{name} = {text}"
 
 
-def post(bench, compute):
-    """Print the figures from compute() and its problems, and return the exit status."""
+def post(bench, compute, partial=False):
+    """Print the figures from compute() and its problems, and return the exit status.
+
+    With partial, a run that gave some figures exits 0 even with problems, so
+    that a dead circuit's order errors reach their row. The figures it could
+    not give are missing, and their rows fail as not measured.
+    """
     try:
         figures, problems = compute()
     except MeasureError as error:
@@ -562,4 +639,6 @@ def post(bench, compute):
     sys.stdout.flush()
     for problem in problems:
         print(f"{bench}: error: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    if problems and not (partial and figures):
+        return 1
+    return 0

@@ -130,3 +130,48 @@ capacitance differed by up to 7.5%. Wider dummies made it worse (4.4%),
 because a wide neighbour couples more. Full-width straps and two vss dummies
 of the same width at each end of the group brought every path within 0.6% of
 the mean.
+
+Negative gap from symmetric NAND pull-ups
+-----------------------------------------
+
+With equal a and b pmos in the NAND3 and a stronger output pmos, a pulse ended
+later than the next one started: the gap was -8.7 ps at ss_cold and -14.2 ps
+at ss_hot (nominal, scratch bench of the front end with each combiner output
+loaded like a chain input). Input a falls only after b has ended the pulse,
+so the a pmos went down to 1 um and the b pmos up to 12 um, and the output
+nmos was made as wide as its pmos. The gap at ss_cold became 32 ps on the
+pulses bench.
+
+Thin gap at ff_cold
+-------------------
+
+With the b pmos at 9 um and the output nmos at 10 um, the gap was 0.39 ps at
+the switch gates at ff_cold (pulses bench, nominal). At the fast corner the
+pulse end was no faster than the next start. 12 um for both gave 8.9 ps.
+
+Latch crossing moved with the gate load
+---------------------------------------
+
+Enlarging the gates' b pmos loaded the latch outputs unevenly, and with the
+latch pmos at 8.5 um the crossing of q and qb grew to 6.1 ps at ss_cold
+(scratch bench, sharper clock). Latch pmos at 9 um, 2.4 times the stacked
+nmos, brought it to 0.33 to 2.81 ps over every corner and both LO ends.
+
+Gate skew from the a-input nmos
+-------------------------------
+
+Mismatch runs with one device group at a time showed that the gate's share of
+the skew came mostly from the a-input nmos, whose threshold error turns into
+delay through the slow latch edge (1.25 to 1.59 ps of the gate's 1.38 to
+1.90 ps). Doubling it to six 2 um instances took the gate split to 1.06 to
+1.24 ps (scratch front-end bench, 20 samples at ss_cold).
+
+Heavier clock load on the first-cut receiver
+--------------------------------------------
+
+The resized latches put about 73 fF on each of ck and ckb (20 fF before). The
+first cut's receiver could not drive that with aligned edges: ck rose 18 ps
+before ckb fell at ss_hot, the latch crossing reached 23.5 ps, the
+receiver-only skew sigma doubled to 8.8 to 9.7 ps, and in 3 of 30 samples two
+gate pulses overlapped. The larger latches only land with the redesigned
+receiver, whose output drivers are sized for up to 120 fF.

@@ -718,8 +718,11 @@ def test_pulses_post_dead_circuit(tmp_path):
     columns = pulses_columns(grid=grid, gates=[np.zeros_like(grid)] * 4)
     write_wrdata(tmp_path / "pulses.dat", measure.PULSES_COLUMNS, columns)
     result, figures = run_post("pulses_post.py", tmp_path)
-    assert result.returncode != 0
+
+    # the order errors are a figure, and the missing skew rows fail as not measured
+    assert result.returncode == 0
     assert figures["order_errors"] == 6
+    assert "skew01_ps" not in figures and "gap_min_ps" not in figures
     assert "error" in result.stderr
 
 
