@@ -81,6 +81,10 @@ def common_lines(setup, title, logic):
     lines += [f".include {path}" for path in setup.includes]
     lines += [
         "",
+        "* The header may ask for KLU, which finds this receiver's operating point",
+        "* singular at several corners, so these decks take the sparse solver.",
+        ".options sparse",
+        "",
         f"vsupply vdd 0 {vdd}",
         f"vlogic enin 0 {logic}",
         "xen1 enb enin vdd 0 sg13g2_inv_1",

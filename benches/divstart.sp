@@ -32,6 +32,10 @@ xwlcomb p0 p1 p2 p3 0 wl_comb
 * only the keepers can break the state.
 .ic v(i)={vdd*(1-eqstate)} v(ib)={vdd*(1-eqstate)} v(q)={vdd*eqstate} v(qb)={vdd*eqstate}
 
+* KLU fails this operating point with the outputs forced equal, and the
+* transient op then runs for minutes, so this deck takes the sparse solver.
+.options sparse
+
 .tran 5p 30n
 
 .control

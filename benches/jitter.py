@@ -20,6 +20,7 @@ SWEEP_STEP = 10e-3
 FINE_STEP = 0.2e-3
 LEVEL_TOLERANCE = 0.01
 
+TEN = 2e-9
 TSETTLE = 10e-9
 TSTEP = 2e-12
 TEDGE = 83.3e-12
@@ -159,17 +160,22 @@ class Setup:
 
 # decks
 
-def core_lines(setup, clock):
+def core_lines(setup, clock, logic=None):
     vdd = f"{setup.vdd:.6g}"
+    logic = logic or vdd
     lines = [f".include {path}" for path in setup.includes]
     lines += [
+        "",
+        "* The header may ask for KLU, which has no .noise and, at the cold",
+        "* corners, finds this core's operating point singular before gmin stepping.",
+        ".options sparse",
         "",
         "* supplies, core apart from the bench's own cells",
         f"vcore vdd 0 {vdd}",
         f"vbench vddb 0 {vdd}",
         "",
         "* en from the chip's logic",
-        f"vhigh high 0 {vdd}",
+        f"vhigh high 0 {logic}",
         "xen1 enb high vddb 0 sg13g2_inv_1",
         "xen2 en enb vddb 0 sg13g2_inv_1",
         "",
@@ -190,8 +196,11 @@ def transient_deck(setup, stages):
              f"{clock_period / 2 - TEDGE:.6g} {clock_period:.6g})")
     stop = TSETTLE + 2 / setup.flo + 20e-12
     nodes = " ".join(f"v({stage.output})" for stage in stages)
+    # en starts low, as in the pulses bench, because the operating point with
+    # en high and the duty loop free is hard to find at the slow and fast corners
+    logic = f"pwl(0 0 {TEN:.4g} 0 {TEN + 0.1e-9:.4g} {setup.vdd:.6g})"
     lines = ["caltaper jitter: running core for the edge slopes", GENERATED]
-    lines += core_lines(setup, clock)
+    lines += core_lines(setup, clock, logic)
     lines += [
         "",
         f".save {nodes}",
@@ -213,7 +222,6 @@ def noise_deck(setup, stage):
     middle = f"{setup.vdd / 2:.6g}"
     lines = [f"caltaper jitter: .noise of stage {stage.name}", GENERATED]
     lines += core_lines(setup, "dc 0 ac 1" if stage.sweep is None else "dc 0")
-    lines += ["", "* the header may ask for KLU, which has no .noise", ".options sparse"]
     lines += ["", "* duty loop broken at its integrator", f"vtie {DUTY_LOOP_TIE[0]} {DUTY_LOOP_TIE[1]} 0"]
     for k, (node, partner) in enumerate(stage.ties):
         lines.append(f"vtwin{k} {node} {partner} 0")

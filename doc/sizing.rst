@@ -487,3 +487,71 @@ missing columns and a dead output must all fail with a message.
 ``tests/test_drivers.py`` checks the drivers bench's figure on synthetic gate
 pulses with known edges, the slow edge on the first or the last gate, and
 fails on a stuck gate, a missing or garbled file and a missing supply.
+
+Power budget
+------------
+
+Area costs power three times over, because larger gates load the latches and
+larger latches load ck and ckb. The core is therefore budgeted node by node
+(C V^2 f) and held to 10.5 mW at tt and a 1.0 GHz LO, which keeps 1.5 mW of
+margin on the specification's 12 mW. The shares are about 5 mW for the chains
+and switch gates, 2 mW for the receiver with its correction loop and 3.5 mW
+for the divider and combiner.
+
+Gate and drain capacitance were measured per um at tt: 1.49 and 1.29 fF/um for
+nmos and pmos gates, 0.65 and 0.52 fF/um for their drains. The front end's
+largest nodes are:
+
+.. list-table:: C V^2 f of the divider and combiner at tt, 1.0 GHz LO
+   :header-rows: 1
+
+   * - Node
+     - C
+     - Power
+   * - latch outputs (four)
+     - 144 fF each: own drains 21, keeper 15, the other latch's data gates 52,
+       gate input a 19, gate input b 24, wire 12
+     - 0.83 mW
+   * - latch stack nodes
+     - partial swing
+     - 0.16 mW
+   * - combiner, NAND outputs and gate outputs into 40 fF of chain
+     - 48 fF and 64 fF each
+     - 0.69 mW
+   * - ck and ckb at 2 GHz, from the receiver's supply
+     - 73 fF each
+     - 0.42 mW
+
+The estimate is about 80% of the simulated power. The rest is crowbar current
+during the 80 to 90 ps latch edges.
+
+A scratch copy of the pulses bench at tt and 1.0 GHz with one supply per block
+(the resized latches and gates with the first cut's receiver and chains, on
+the schematic) gave the table below. The chains of this page draw 4.57 mW
+from a supply of their own in the same kind of run (table above).
+
+.. list-table:: Power by block, scratch runs with one supply per block
+   :header-rows: 1
+
+   * - Block
+     - First cut
+     - Resized front end
+   * - ct_rx
+     - 0.74 mW
+     - 1.08 mW
+   * - ct_div
+     - 0.42 mW
+     - 1.25 mW
+   * - ct_comb
+     - 0.27 mW
+     - 0.71 mW
+   * - chains and switches
+     - 4.25 mW
+     - 4.26 mW
+   * - total
+     - 5.68 mW
+     - 7.30 mW
+
+The receiver with its correction loop and the 73 fF clock load adds about
+1 mW more. The whole core's power at tt is the power row of the sign-off run,
+given in the README.

@@ -83,3 +83,56 @@ The variances add up to the whole: their root sum square, 7.9 to 8.3 ps per pair
 close to the 8.4 to 8.9 ps of the 30-sample skew rows with mismatch
 everywhere. The receiver is the largest share and the only one that is the
 same on every pair.
+
+Redesign, block by block
+------------------------
+
+Each block was resized against its share with the others held at an earlier
+state, so these splits come from scratch copies rather than from
+``make skew-budget`` on one tree. All are schematic, at ss_cold and 1.0 GHz,
+mismatch only in the named block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch only in
+     - 01
+     - 12
+     - 23
+     - 30
+     - Run
+   * - latches
+     - 1.26
+     - 1.27
+     - 1.24
+     - 1.16
+     - pulses, 20 samples, resized latches and gates with the first cut's
+       receiver and chains
+   * - gates
+     - 1.25
+     - 1.16
+     - 1.40
+     - 1.25
+     - as above
+   * - chains (eight ct_half)
+     - 1.99
+     - 1.88
+     - 1.65
+     - 1.38
+     - pulses, 20 samples, the chains of ``doc/sizing.rst`` with the first
+       cut's receiver, latches and a larger gate output stage
+
+The receiver's share was measured on a smaller deck, because the whole
+circuit behind it was being resized at the same time: ct_rx with the
+correction loop driving ct_div, mismatch in every device of that deck, 20
+samples at ss_cold with a 2 GHz clock, 60 ns runs. The settled ck duty had a
+sigma of 0.76 ps (mean 0.07 ps). A duty error moves each pair by the same
+amount, so this is the receiver's skew sigma per pair, against a share of
+1.2 ps and the first cut's 5.9 ps.
+
+With every block at its new size and mismatch everywhere, the pulses bench at
+ss_cold and 1.0 GHz gave 2.38, 2.29, 2.56 and 2.54 ps per pair over 30
+samples (``signoff sim`` on a scratch copy of the configuration whose
+ct_drivers was still the schematic, window from 36 ns). The root sum square
+of the shares above (0.76, about 1.25, about 1.3 and 1.4 to 2.0 ps) is 2.4
+to 2.8 ps, so the blocks add as the budget assumes.

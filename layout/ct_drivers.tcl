@@ -208,11 +208,14 @@ if {abs($bx1) > 0.001 || abs($by1) > 0.001 || abs($bx2 - $half_width) > 0.001} {
 
 # array: top row A B C D over bottom row D C B A, the bottom row mirrored in y
 # The channel between the rows holds the input straps on metal5 next to the top row, over
-# bare substrate, with two vss dummies at each end, then the g and bb straps on metal3 over the rf spine.
-set input_tracks {dummy dummy p0 p1 p2 p3 dummy dummy}
+# bare substrate, then the g and bb straps on metal3 over the rf spine.
+# Every p and g strap lies between two quiet tracks (vss dummies, bb straps or the vss shield).
+# Side by side in phase order, each strap would couple to the one whose edge runs
+# the other way at the same moment, which slows every path but the first by about 3 ps.
+set input_tracks {dummy p0 dummy p1 dummy p2 dummy p3 dummy}
 set input_pitch 1.6
 set track_space 0.6
-set middle_tracks {bb0 1.6 bb1 1.6 g0 0.6 g1 0.6 g2 0.6 g3 0.6 bb2 1.6 bb3 1.6}
+set middle_tracks {bb0 1.6 g0 0.6 bb1 1.6 g1 0.6 bb2 1.6 g2 0.6 bb3 1.6 g3 0.6 shield 0.6}
 set spine 0.4
 foreach {net width} $middle_tracks {
     set spine [expr {$spine + $width + $track_space}]
@@ -278,14 +281,19 @@ set xa 0.3
 set xb [expr {$array_width - 0.3}]
 set track_y {}
 set y [expr {$spine_top - 0.2 - $track_space / 2.0}]
+set vss_x [expr {$array_width + 1.0}]
+set vdd_x [expr {$array_width + 3.0}]
 foreach {net width} $middle_tracks {
-    dict set track_y $net [expr {$y - $width / 2.0}]
-    rect metal3 $xa [expr {$y - $width}] $xb $y
+    if {$net eq "shield"} {
+        rect metal3 $xa [expr {$y - $width}] [expr {$vss_x + 0.25}] $y
+        stack $vss_x [expr {$y - $width / 2.0}] 2 3
+    } else {
+        dict set track_y $net [expr {$y - $width / 2.0}]
+        rect metal3 $xa [expr {$y - $width}] $xb $y
+    }
     set y [expr {$y - $width - $track_space}]
 }
 
-set vss_x [expr {$array_width + 1.0}]
-set vdd_x [expr {$array_width + 3.0}]
 set y [expr {$row_y - 1.2}]
 foreach net $input_tracks {
     if {$net eq "dummy"} {
