@@ -218,3 +218,41 @@ Taken from the half-supply crossings of ck alone, the duty read up to 4 ps off
 the value that the latches act on, because ck and ckb do not cross at half
 supply. The startup bench takes the duty from the zero crossings of
 ck - ckb.
+
+Path 0 early from neighbour coupling of the straps
+--------------------------------------------------
+
+On the first extraction of the drawn ct_drivers, path 0 reached its switch
+gates 3.0 to 4.5 ps before the other paths at every corner, although the
+layout check gave every path's input and gate net within 0.6% of the mean.
+The p buses and the g straps ran side by side in phase order. When a gate
+rises, the previous phase falls at nearly the same moment, so a strap lying
+next to the previous phase's strap sees its coupling twice over. Paths 1 to 3
+had that neighbour, and path 0 did not, because phase 3 lay at the far end
+of the group. The static capacitance that the check sums cannot show this.
+Every p and g strap now lies between quiet tracks (vss dummies between the p
+buses, bb straps between the g straps and a vss shield after g3), and the
+extracted nominal skews match the schematic's within 0.4 ps (pulses at tt and
+ss_cold, 1.0 GHz).
+
+KLU failing operating points
+----------------------------
+
+ngspice's KLU solver takes about a third off the extracted pulses and filter
+runs, with figures within 0.1 ps of the sparse solver's. In the same
+configuration it reported singular matrices in the dcc_loop decks at every
+corner and in the jitter bench's transient at the cold corners, refused
+.noise, and never found the divstart bench's operating point with the
+divider forced into an equal state, so those runs ground on for over ten
+minutes. The divstart, dcc_loop and jitter decks now switch back to the
+sparse solver, and only the pulses and filter runs use KLU.
+
+Divider start-up stalls at ss_cold with the correction loop
+------------------------------------------------------------
+
+With the correction loop in ct_rx, the divstart bench finds no operating
+point at ss_cold even with the sparse solver (gmin and source stepping fail,
+the transient op succeeds), and its mismatch samples then need over 6
+CPU-minutes for 30 ns, against under a minute at tt. The first cut's receiver
+never did this. The bench now stops a run after 2 minutes, and the row stands
+open until the cause is found.
