@@ -232,8 +232,8 @@ had that neighbour, and path 0 did not, because phase 3 lay at the far end
 of the group. The static capacitance that the check sums cannot show this.
 Every p and g strap now lies between quiet tracks (vss dummies between the p
 buses, bb straps between the g straps and a vss shield after g3), and the
-extracted nominal skews match the schematic's within 0.4 ps (pulses at tt and
-ss_cold, 1.0 GHz).
+extracted nominal skews match the schematic's within 0.4 ps at tt and 0.8 ps
+at ss_cold (pulses, 1.0 GHz).
 
 KLU failing operating points
 ----------------------------
