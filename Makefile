@@ -91,7 +91,7 @@ crossings: all
 	    signoff sim crossings/caltaper.toml $$bench --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1 \
 	      || status=1; \
-	    grep -E '^(row|$$bench) ' build/crossings/$$corner.$$bench.log || status=1; \
+	    grep -E "^(row|$$bench) " build/crossings/$$corner.$$bench.log || status=1; \
 	  done; \
 	  echo "== drivers at $$corner"; \
 	  signoff sim crossings/ct_drivers.toml drivers --corner $$corner --samples 0 \
