@@ -27,7 +27,9 @@ bar. A substrate tie row runs under each vss rail and an n-well tie row under
 each vdd rail, within 20 um of every N+ area.
 
 The channel between the rows holds every strap, and every strap runs the full
-width of the array:
+width of the array. Each p and g strap lies between two quiet tracks, because
+side by side in phase order a strap couples to the previous phase's strap,
+whose edge runs the other way at the same moment (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -35,19 +37,20 @@ width of the array:
    * - Nets
      - Layer
      - Width
-     - Taps
+     - Neighbours
    * - p0 to p3
      - Metal5
-     - 0.4 um, two vss dummies of the same width at each end of the group
-     - Metal4, straight down from the first stage
+     - 0.4 um
+     - vss dummies of the same width, one between each pair of buses and one
+       at each end; taps on Metal4, straight down from the first stage
    * - g0 to g3
      - Metal3, over the rf spine
      - 0.6 um
-     - Metal4
+     - bb straps, and a vss shield after g3; taps on Metal4
    * - bb0 to bb3
      - Metal3, over the rf spine
      - 1.6 um
-     - Metal2
+     - g straps; taps on Metal2
 
 The halves of A and D sit three column pitches apart and those of B and C one.
 Straps trimmed to their taps would give A and D about 10 fF more than B and
@@ -65,8 +68,8 @@ bench probes path 0's stages.
 Results
 -------
 
-From ``signoff run signoff/ct_drivers.toml`` on the drawn block (extracted,
-capacitance only):
+From ``signoff run signoff/ct_drivers.toml`` in the clean-clone CI run
+(extracted, capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +81,11 @@ capacitance only):
    * - LVS
      - match
    * - Area
-     - 7214 um^2
+     - 7562 um^2
    * - Extracted wiring capacitance
-     - 800 fF
+     - 840 fF
    * - gate_edge at ss_hot, 1.0 GHz LO
-     - 52.5 ps (limit 70 ps)
+     - 51.4 ps (limit 70 ps)
    * - Layout fault (no substrate tie row)
      - caught by DRC (LU.b)
 
@@ -99,11 +102,16 @@ the four-path mean. A coupling capacitor counts for both of its nets.
 ::
 
    path  centroid_x_um  centroid_y_um  input_fF  dev_%  gate_fF  dev_%
-      0         60.440          0.000     22.08  +0.10    62.02  +0.14
-      1         60.440          0.000     21.97  -0.40    61.87  -0.10
-      2         60.440          0.000     21.99  -0.28    61.82  -0.18
-      3         60.440          0.000     22.18  +0.58    62.02  +0.14
-   mean                                   22.05           61.93
+      0         60.440          0.000     22.51  +0.28    62.61  +0.27
+      1         60.440          0.000     22.29  -0.70    62.23  -0.33
+      2         60.440          0.000     22.34  -0.49    62.22  -0.35
+      3         60.440          0.000     22.65  +0.90    62.69  +0.41
+   mean                                   22.45           62.44
+
+The check sums static capacitance, so it cannot see the coupling to a strap
+that switches the other way. The nominal skew of the whole circuit is the
+check for that: with the interleaved straps, the extracted block's nominal
+skews match the schematic's within 0.4 ps at tt.
 
 Extraction is capacitance only, so the resistance of the bb and g straps is
 not simulated.
