@@ -191,6 +191,14 @@ Second round
        ends; ``tests/test_measure.py`` (known answer, both signs, both
        orders)
 
+For R12 we looked at the extracted ct_drivers: 648 MOS against the
+schematic's 424 instances, since each of a half's four 8-finger switches
+becomes eight devices while the one-finger chain devices stay one each. No
+device carries a merged ``m=``. With mismatch drawn per finger, the
+chains-only split on the extracted block (1.18 to 1.82 ps a pair) reads
+about the same as on the schematic (1.38 to 1.99 ps), within the spread of a
+20-sample sigma (``doc/skew_budget.rst``).
+
 The correction loop keeps the skew untrimmed. It holds no code or stored
 state, it runs continuously while en is high, and its own pair's offset is
 drawn in every mismatch sample of the skew rows, so the sigma includes it.
