@@ -4,14 +4,14 @@
 import cmath
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from caltaper import measure
-from caltaper.jitter import MARKER, check_log, check_node, parse_markers, spice_text, subcircuits
+from caltaper.jitter import (MARKER, check_node, existing_file, run_ngspice,
+                             spice_text, subcircuits)
 from caltaper.measure import MeasureError
 
 # The loop is broken at the integrator: its node is tied to the first pair's
@@ -46,8 +46,8 @@ class Setup:
         self.folder = Path(measure.signoff_file("."))
         self.vdd = measure.env_number("SIGNOFF_VDD")
         self.flo = measure.env_number("SIGNOFF_FLO")
-        self.header = existing("SIGNOFF_HEADER")
-        self.netlist = existing("SIGNOFF_NETLIST")
+        self.header = existing_file("SIGNOFF_HEADER")
+        self.netlist = existing_file("SIGNOFF_NETLIST")
         self.root = Path.cwd()
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
         above = [self.root / "spice" / f"{name}.spice" for name in LEVELS_ABOVE]
@@ -62,15 +62,6 @@ class Setup:
                                    f"must list ct_rx and ct_latch")
         for node in (INTEGRATOR, DIODE, BIAS):
             check_node(cells, RECEIVER, node)
-
-
-def existing(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise MeasureError(f"{name} is not set")
-    if not Path(text).is_file():
-        raise MeasureError(f"{name} {text}: no such file")
-    return Path(text)
 
 
 # decks
@@ -264,20 +255,7 @@ def phase_margin(frequency, loop):
 # runs
 
 def run_deck(setup, name, text, names):
-    deck = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder,
-                                capture_output=True, text=True, timeout=1200)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"{name}: ngspice did not run ({error})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    check_log(output, source=f"{log}")
-    return parse_markers(output, names, source=f"{log}")
+    return run_ngspice(setup.folder, name, text, names, timeout=1200)
 
 
 def read_ac(path):

@@ -2,14 +2,13 @@
 """Stochastic jitter at the rising edge of g0, an estimate from .noise per stage."""
 
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from caltaper import measure
-from caltaper.jitter import (MeasureError, check_instance, check_log, check_node,
-                             parse_markers, path_figures, spice_text, subcircuits,
+from caltaper.jitter import (MeasureError, check_instance, check_node, existing_file,
+                             run_ngspice, path_figures, spice_text, subcircuits,
                              thermal_density, trace_path)
 from caltaper.measure import FALLING, RISING
 
@@ -115,8 +114,8 @@ class Setup:
             self.temp = float(temp)
         except ValueError:
             raise MeasureError(f"SIGNOFF_TEMP = {temp!r} is not a number") from None
-        self.header = self.existing("SIGNOFF_HEADER")
-        self.netlist = self.existing("SIGNOFF_NETLIST")
+        self.header = existing_file("SIGNOFF_HEADER")
+        self.netlist = existing_file("SIGNOFF_NETLIST")
         self.root = Path.cwd()
         self.pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
         above = [self.root / "spice" / f"{name}.spice" for name in LEVELS_ABOVE]
@@ -144,14 +143,6 @@ class Setup:
             if stage.resistor is not None:
                 check_instance(self.cells, "caltaper", stage.resistor.removeprefix("xdut."), "rhigh")
 
-    @staticmethod
-    def existing(name):
-        text = os.environ.get(name, "").strip()
-        if not text:
-            raise MeasureError(f"{name} is not set")
-        if not Path(text).is_file():
-            raise MeasureError(f"{name} {text}: no such file")
-        return Path(text)
 
     def value(self, text):
         scale = {"vdd": 1.0, "half": 0.5, "0": 0.0}[text]
@@ -290,20 +281,7 @@ def rhigh_deck(setup):
 # runs
 
 def run_deck(setup, name, text, names):
-    deck = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder,
-                                capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"{name}: ngspice did not run ({error})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    check_log(output, source=f"{log}")
-    return parse_markers(output, names, source=f"{log}")
+    return run_ngspice(setup.folder, name, text, names, timeout=600)
 
 
 def rhigh_check(setup):

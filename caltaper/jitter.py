@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -255,3 +256,33 @@ def check_instance(cells, top, path, kind):
     found = [word for word in lines[0] if "=" not in word][-1]
     if found != kind.lower():
         raise MeasureError(f"{path}: is {found}, not {kind}")
+
+
+# command benches
+
+def existing_file(variable):
+    """The file named by an environment variable, which must be set and exist."""
+    text = os.environ.get(variable, "").strip()
+    if not text:
+        raise MeasureError(f"{variable} is not set")
+    if not Path(text).is_file():
+        raise MeasureError(f"{variable} {text}: no such file")
+    return Path(text)
+
+
+def run_ngspice(folder, name, text, names, timeout):
+    """Write and run one deck in folder, check its log and return its markers."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"{name}: ngspice did not run ({error})") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    check_log(output, source=f"{log}")
+    return parse_markers(output, names, source=f"{log}")
