@@ -79,7 +79,8 @@ typical: all
 skew-budget: all
 	$(PY) scripts/skew_budget.py --out build/skew_budget/schematic
 
-# outside CI: each block's shortest bench at the crossings of the ranges
+# outside CI: each block's shortest bench at the crossings of the ranges. With
+# --samples 0 divstart has no row to take its LO and states from, so they are given.
 CROSSINGS := ss_cold ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := rx_loop startup divstart pulses filter
 
@@ -88,7 +89,8 @@ crossings: all
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
-	    signoff sim crossings/caltaper.toml $$bench --corner $$corner --samples 0 \
+	    at=; if [ $$bench = divstart ]; then at="--at flo=1e9 --at eqstate=0,1"; fi; \
+	    signoff sim crossings/caltaper.toml $$bench --corner $$corner --samples 0 $$at \
 	        --out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1 \
 	      || status=1; \
 	    grep -E "^(row|$$bench) " build/crossings/$$corner.$$bench.log || status=1; \

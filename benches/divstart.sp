@@ -32,8 +32,13 @@ xwlcomb p0 p1 p2 p3 0 wl_comb
 * only the keepers can break the state.
 .ic v(i)={vdd*(1-eqstate)} v(ib)={vdd*(1-eqstate)} v(q)={vdd*eqstate} v(qb)={vdd*eqstate}
 
-* KLU fails this operating point with the outputs forced equal, and the
-* transient op then runs for minutes, so this deck takes the sparse solver.
+* The duty loop closes a DC path around the receiver's latching stages, so with
+* the pad at rest its only operating point has ck and ckb at mid-supply, which
+* ngspice cannot find at ss_cold. We start the averages equal at vdd/2, as the
+* en-low equaliser leaves them, which opens the loop at the operating point.
+.ic v(xrx.fa)={vdd/2} v(xrx.fb)={vdd/2}
+
+* The sparse solver stays. KLU gives the same figures here and is no faster.
 .options sparse
 
 .tran 5p 30n

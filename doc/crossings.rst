@@ -183,7 +183,29 @@ duty pattern of 5 to 7.5 ps on the nominal skew. The correction loop is
 slowest at a 0.8 GHz clock, and the best-case rhigh and MIM shorten its
 filters without raising its gain. This case is listed in ``signoff/pending``.
 
-The divstart runs of ``make crossings`` printed no figure: with
+The divstart runs of ``make crossings`` first printed no figure: with
 ``--samples 0`` signoff leaves out the only row that gives the bench its LO,
-so the post script found no SIGNOFF_FLO. The divider start-up is therefore
-not covered at the crossings.
+so the post script found no SIGNOFF_FLO. The recipe now gives divstart
+``--at flo=1e9 --at eqstate=0,1``. With the averaging nodes started at
+vdd/2 (``doc/failures.rst``), the divider starts from either equal state in
+these times, nominal runs without mismatch (the divstart lines of ``make
+crossings`` in a scratch copy of the tree):
+
+.. list-table:: divstart, ready_ns at a 1.0 GHz LO
+   :header-rows: 1
+
+   * - Crossing
+     - eqstate 0
+     - eqstate 1
+   * - ss_cold
+     - 1.899 ns
+     - 1.899 ns
+   * - ff_hot_lv
+     - 0.721 ns
+     - 0.721 ns
+   * - ss_hot_bcs
+     - 1.146 ns
+     - 1.146 ns
+   * - ff_cold_wcs
+     - 0.630 ns
+     - 0.630 ns

@@ -250,9 +250,15 @@ sparse solver, and only the pulses and filter runs use KLU.
 Divider start-up stalls at ss_cold with the correction loop
 ------------------------------------------------------------
 
-With the correction loop in ct_rx, the divstart bench finds no operating
-point at ss_cold even with the sparse solver (gmin and source stepping fail,
-the transient op succeeds), and its mismatch samples then need over 6
-CPU-minutes for 30 ns, against under a minute at tt. The first cut's receiver
-never did this. The bench now stops a run after 2 minutes, and the row stands
-open until the cause is found.
+With the correction loop in ct_rx, the divstart bench found no operating
+point at ss_cold (gmin and source stepping failed), fell back to a
+transient op, and its runs then needed over 6 CPU-minutes for 30 ns, so they
+hit the bench's 2-minute limit. The forced divider state was not the cause.
+With the pad at rest and en high, the loop closes a DC path around the
+receiver's latching stages (the a2/b2 pair and the ck/ckb keepers), whose
+only operating point has every stage at mid-supply. Newton finds that point
+at tt, so those runs started from a half-supply clock, and loses it at
+ss_cold. The bench now starts the averaging nodes fa and fb equal at vdd/2,
+as the en-low equaliser leaves them. That opens the loop at the operating
+point, every op converges by gmin stepping, and a run takes 17 to 36 CPU-s.
+divider_start reads 2.15 ns at worst (ss_cold, 40 of 40 runs).
