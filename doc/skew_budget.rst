@@ -168,10 +168,10 @@ build/extracted/ct_drivers.spice``):
      - 0.99
      - 1.5
    * - gates
-     - not run
-     -
-     -
-     -
+     - 1.65
+     - 1.51
+     - 1.74
+     - 1.50
      - 1.5
    * - chains (extracted ct_drivers)
      - 1.49
@@ -181,14 +181,18 @@ build/extracted/ct_drivers.spice``):
      - 1.5
 
 The receiver and latch rows ran on the drawn block with its straps in phase
-order, the chains row on the final interleaved straps (``doc/layout.rst``).
-A sigma about the mean does not see the fixed skew that the strap order
-made. The gates split on the extracted block was stopped to fit the session
-and is listed in ``signoff/pending``; its schematic split above reads 1.16
-to 1.40 ps.
+order, the chains and gates rows on the final interleaved straps
+(``doc/layout.rst``). A sigma about the mean does not see the fixed skew that
+the strap order made. The gates row ran later than the others
+(``scripts/skew_budget.py --extracted build/extracted/ct_drivers.spice
+--only gates``, same tree and sizes) and reads above its schematic split
+(1.16 to 1.40 ps), because the gates now drive the extracted first stages
+and straps.
 
-Every block now meets its share within the sampling error of a 20-sample
-sigma (about 16%). The extracted chains read slightly lower than the
-schematic's on three pairs, as expected from one mismatch draw per finger.
-The skew rows of the sign-off run, with mismatch everywhere and the
-extracted block, are in the README.
+The receiver, latches and chains meet their shares within the sampling error
+of a 20-sample sigma (about 16%). The gates exceed theirs by up to 0.24 ps,
+inside that error as well, and the root sum square of the four rows, 2.3 to
+2.7 ps, agrees with the sign-off run's 2.24 to 2.55 ps. The extracted chains
+read slightly lower than the schematic's on three pairs, as expected from
+one mismatch draw per finger. The skew rows of the sign-off run, with
+mismatch everywhere and the extracted block, are in the README.
