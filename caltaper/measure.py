@@ -595,7 +595,10 @@ def startup_figures(columns, vdd, flo):
     if len(columns) == len(STARTUP_DUTY_COLUMNS):
         moments, errors = duty_errors(time, *columns[len(STARTUP_COLUMNS):], period)
         settle = {}
-        segments = [("A", 0.0, stop_a)] + ([("B", start_b, time[-1])] if start_b is not None else [])
+        # The last ck cycle before en falls is cut short by the receiver's
+        # shutdown, so segment A's duty ends one clock period before en falls.
+        stop_duty_a = stop_a - period if en_falls.size else stop_a
+        segments = [("A", 0.0, stop_duty_a)] + ([("B", start_b, time[-1])] if start_b is not None else [])
         for segment, start, stop in segments:
             try:
                 moment, settled = duty_settle(moments, errors, start, stop, segment)

@@ -262,3 +262,58 @@ ss_cold. The bench now starts the averaging nodes fa and fb equal at vdd/2,
 as the en-low equaliser leaves them. That opens the loop at the operating
 point, every op converges by gmin stepping, and a run takes 17 to 36 CPU-s.
 divider_start reads 2.15 ns at worst (ss_cold, 40 of 40 runs).
+
+Duty loop wound up at power-up
+------------------------------
+
+The late enable followed en, which follows the supply ramp, so the loop was
+released 14 to 22 ns after the ramp began, while the pair's diode node d1 was
+still rising (by up to 0.37 V at ff_cold), and the integrator capacitor
+behind RZ was never reset. The integrator node ended 160 to 390 mV below d1,
+past the correction pair's range, and crept back at 3 to 5 mV/ns, so at a
+0.8 GHz clock the duty had not settled 120 ns after the ramp at any corner.
+An RC power-up delay (RP, CP) is now ANDed into the late enable, the
+integrator capacitor is reset as well (MNR2, MPR2), and the integrator is
+released about 4 ns after the filters, because opening the equaliser kicks
+fa - fb by tens of mV for a few filter time constants. A 0.3 um NAND stack
+first switched at 0.6 to 0.8 of the supply and released the loop at 54 ns at
+ss_cold against 34 ns at tt, so the stack is 1 um wide.
+
+Loop gain held by the ss_cold margin
+------------------------------------
+
+The conversion gain at ss_cold is five times higher with a 2 GHz clock than
+with a 0.8 GHz one. RZ at 12 um and CI at 7.5 um settled the 0.8 GHz corners
+faster but left 59.8 to 60.7 degrees at ss_cold and 1.0 GHz, so the loop
+stays at RZ 10 um and CI 7.8 um with 65 degrees there.
+
+Last cycle before en falls in the duty figure
+---------------------------------------------
+
+At ss_cold and a 0.8 GHz clock the ck cycle that ends as en falls read 0.27
+ps off the settled duty, with the cycles before it within 0.03 ps, so the
+ramp segment never settled however well the loop did. That cycle is cut
+short by the receiver's own shutdown. The startup post now ends the ramp
+segment's duty one clock period before en falls.
+
+Keeper tie-break skewing pairs 12 and 30
+----------------------------------------
+
+MN5 was wider than MN6 and MP6 wider than MP5, and each rising latch output
+works against these keepers, so qb and ib always rose later than q and i,
+by 1.7 to 2.0 ps at ss_hot, all on pairs 12 and 30. One imbalance is enough,
+because either equal state of the divider holds one latch at q = qb = 0. Only
+the pmos imbalance is kept, MN6 is a tenth wider than MN5 to cancel its
+delay, and both nmos keepers shrank to 2.0 and 2.2 um.
+
+Middle pair setting the clock crossing
+--------------------------------------
+
+Doubling the receiver's middle pair as n-heavy (pm 5, nm 8) brought ckb into
+line with ck, but its nmos held back every a2 and b2 rise, so ck and ckb
+fell 6.7 to 7.8 ps late and the latch crossing rose to 9 to 10 ps at ss_hot.
+The pair's p to n ratio sets where the clocks cross. With pm 9.5 and nm 6
+the falls came up to 0.9 ps late and the latch crossing reached 5.33 ps at
+ss_cold, because the latch already lets its falling output lead by 2.5 to
+3.9 ps at the slow corners. The pair is now pm 10.5 and nm 5.5, which aligns
+ck and ckb within 0.5 ps and gives 3.58 to 3.93 ps at ss_cold.

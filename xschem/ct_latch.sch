@@ -65,25 +65,25 @@ C {lab_pin.sym} 480 20 0 0 {name=l30 lab=d}
 C {lab_pin.sym} 520 50 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 520 20 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -280 0 0 {name=MP5 l=0.13u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {keeper, weak against the clocked stack and scaled with it} 940 -300 0 0 0.2 0.2 {}
+T {keeper, weak against the clocked stack} 940 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -310 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 880 -280 0 0 {name=l34 lab=q}
 C {lab_pin.sym} 920 -250 0 0 {name=l35 lab=qb}
 C {lab_pin.sym} 920 -280 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=MN5 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {a fifth wider than MN6, so q = qb falls to q high within a clock} 940 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=MN5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos keepers small, because each one holds back a rising output against the pmos stack} 940 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -210 0 0 {name=l37 lab=qb}
 C {lab_pin.sym} 880 -180 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 920 -150 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 920 -180 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=MP6 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {a seventh wider than MP5, same sense as MN5} 940 -100 0 0 0.2 0.2 {}
+T {a seventh wider than MP5, so q = qb = 0 falls to q high within a clock. Either equal state of the divider holds one latch at q = qb = 0, so this breaks both} 940 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -110 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 880 -80 0 0 {name=l42 lab=qb}
 C {lab_pin.sym} 920 -50 0 0 {name=l43 lab=q}
 C {lab_pin.sym} 920 -80 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=MN6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak side of the keeper} 940 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=MN6 l=0.13u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a tenth wider than MN5, so that its delay on the q rise cancels the one that MP6 puts on the qb rise} 940 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -10 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 880 20 0 0 {name=l46 lab=qb}
 C {lab_pin.sym} 920 50 0 0 {name=l47 lab=vss}

@@ -10,12 +10,12 @@ SIZES = dict(
     p2=2.8, n2=2.0, p2e=6.24, n2e=4.3,
     p3=6.0, n3=4.5,
     nt=2.4, pt=3.6, pb=3.2, nb=2.4,
-    p4=12.0, n4=6.5, pm=2.5, nm=4.0,
+    p4=12.0, n4=6.5, pm=10.5, nm=5.5,
     p5=40.0, n5=20.0, pk=5.0, nk=5.0,
     cc=9.0,
-    rf_l=8.0, cf=4.0, sw=4.0, rd_l=15.0, cd=7.0,
+    rf_l=8.0, cf=4.0, sw=4.0, rd_l=15.0, cd=7.0, rp_l=27.0, cp=12.0, nd=1.0, rd2_l=28.0, swi=1.0,
     n6w=8.0, n6l=1.0, rs1_l=5.0, n6t=1.0, n6tl=1.0, p6w=8.0, p6l=0.5,
-    ci=9.0, rz_l=6.0,
+    ci=7.8, rz_l=10.0,
     n7w=4.0, n7l=0.5, rs2_l=2.0, n7t=2.5, n7tl=0.5, p7w=2.0, p7l=0.5,
     riso_l=5.0, cx=2.0,
     rb_l=100.0, n8=1.0, n8l=1.0,
@@ -33,9 +33,10 @@ GROUPS = [
     ("output drivers", ["MP5A", "MN5A", "MP5B", "MN5B"]),
     ("output pair", ["MPK1", "MNK1", "MPK2", "MNK2"]),
     ("duty filters and equaliser", ["RA", "RB", "CA", "CB", "MNQ", "MPQ"]),
-    ("late enable of the duty loop", ["RD", "CD", "MPD1", "MND1", "MPD2", "MND2"]),
+    ("late enable of the duty loop", ["RD", "CD", "RP", "CP", "MPD1", "MND1", "MPD3", "MND3", "MPD2", "MND2",
+                                      "RD2", "CD2", "MPD4", "MND4", "MPD5", "MND5"]),
     ("duty pair", ["MN6A", "MN6B", "RS6", "MN6TA", "MN6TB", "MP6A", "MP6B"]),
-    ("integrator", ["CI", "RZ", "MNR", "MPR"]),
+    ("integrator", ["CI", "RZ", "MNR", "MPR", "MNR2", "MPR2"]),
     ("correction pair", ["MN7A", "MN7B", "RS7", "MN7TA", "MN7TB", "MP7A", "MP7B", "RI", "CX"]),
     ("loop bias", ["RBI", "MN8"]),
 ]
@@ -43,18 +44,29 @@ GROUPS = [
 NOTES = {
     "CC": "9 um keeps RF CC near 1 ns, so the bias node answers the duty loop quickly",
     "MN1": "no length trim: the duty loop holds the duty",
+    "MPM1": "p-heavy pair: its p to n ratio sets where ck and ckb cross, and this one aligns them within "
+             "0.5 ps at the slow corners",
     "MP5A": "drives up to 120 fF of latch clock gates and 10 fF of wire in 50 ps at ss_hot",
     "RA": "averages ck for the duty loop, about 1.5 ns with the pair's gate",
     "MNQ": "with MPQ equalises the filters until the late enable, when ck rests low and ckb high",
-    "RD": "delays the loop's release by a few ns, until the bias node has settled, so the start-up "
-          "transient does not wind up the integrator",
+    "RD": "delays the loop's release by a few ns after en rises, until the bias node has settled, so "
+          "the start-up transient does not wind up the integrator",
+    "RP": "about 16 ns against CP, so at power-up the loop stays reset until the bias node and nb have "
+          "settled after a 20 ns ramp. On a settled supply only RD and CD delay the release",
+    "MND3": "with MPD3 ands the power-up delay into the late enable, wide so that the gate switches "
+            "near half supply at ss_cold",
+    "RD2": "releases the integrator about 4 ns after the filters, because opening the equaliser "
+           "kicks fa - fb by tens of mV for a few filter time constants",
+    "MNR2": "with MPR2 resets the integrator capacitor too, because the pair's current through RZ "
+            "would otherwise hold it tens of mV off balance at release",
     "MN6A": "8u/1u pair, about 2 mV offset sigma; a small gate keeps the filter pole fast",
     "RS6": "degeneration between split tails: no headroom lost, and the gain no longer rises by the cold corners' kT/q",
     "MP6A": "wide, short mirror: its gm keeps the proportional path small where the conversion is largest "
             "(ss_cold, 2 GHz clock)",
-    "CI": "integrator, about 0.12 pF, sets the crossover (29 MHz at ss_cold with a 2 GHz clock, where the "
-          "conversion is largest)",
-    "RZ": "zero near 2 ns against the bias node's lag",
+    "CI": "integrator, about 0.09 pF, sets the crossover (38 MHz at ss_cold with a 2 GHz clock, where the "
+          "conversion is largest, for 65 degrees of margin)",
+    "RZ": "zero near 2.5 ns against the bias node's lag. With CI it gives the most gain that keeps about "
+          "65 degrees at ss_cold with a 2 GHz clock, because the 0.8 GHz clock corners settle on that gain",
     "MNR": "with MPR resets the integrator to the pair's diode node until the late enable",
     "RS7": "degeneration as RS6; the tails also set the correction range of about +-10 uA",
     "RI": "into the bias node, which only moves x - y by I RF, so the bias loop does not fight it",
@@ -130,10 +142,20 @@ def devices(s):
     mos("PQ", "fa", "end", "fb", "vdd", "p", s["sw"], count=1)
     res("RD", "en", "edl", "rhigh", 0.5, s["rd_l"])
     cap("CD", "edl", "vss", s["cd"])
+    res("RP", "vdd", "pu", "rhigh", 0.5, s["rp_l"])
+    cap("CP", "pu", "vss", s["cp"])
     mos("PD1", "endb", "edl", "vdd", "vdd", "p", 0.5, count=1)
-    mos("ND1", "endb", "edl", "vss", "vss", "n", 0.3, count=1)
+    mos("PD3", "endb", "pu", "vdd", "vdd", "p", 0.5, count=1)
+    mos("ND1", "endb", "edl", "ens", "vss", "n", s["nd"], count=1)
+    mos("ND3", "ens", "pu", "vss", "vss", "n", s["nd"], count=1)
     mos("PD2", "end", "endb", "vdd", "vdd", "p", 0.5, count=1)
     mos("ND2", "end", "endb", "vss", "vss", "n", 0.3, count=1)
+    res("RD2", "end", "eil", "rhigh", 0.5, s["rd2_l"])
+    cap("CD2", "eil", "vss", s["cd"])
+    mos("PD4", "eib", "eil", "vdd", "vdd", "p", 0.5, count=1)
+    mos("ND4", "eib", "eil", "vss", "vss", "n", 0.3, count=1)
+    mos("PD5", "ei", "eib", "vdd", "vdd", "p", 1.0, count=1)
+    mos("ND5", "ei", "eib", "vss", "vss", "n", 0.6, count=1)
 
     # duty pair and integrator
     mos("N6A", "d1", "fa", "s6a", "vss", "n", s["n6w"], s["n6l"], count=4)
@@ -145,8 +167,10 @@ def devices(s):
     mos("P6B", "c", "d1", "vdd", "vdd", "p", s["p6w"], s["p6l"], count=1)
     cap("CI", "ci", "vss", s["ci"])
     res("RZ", "c", "ci", "rhigh", 0.5, s["rz_l"])
-    mos("NR", "c", "endb", "d1", "vss", "n", s["sw"], count=1)
-    mos("PR", "c", "end", "d1", "vdd", "p", s["sw"], count=1)
+    mos("NR", "c", "eib", "d1", "vss", "n", s["sw"], count=1)
+    mos("PR", "c", "ei", "d1", "vdd", "p", s["sw"], count=1)
+    mos("NR2", "ci", "eib", "d1", "vss", "n", s["swi"], count=1)
+    mos("PR2", "ci", "ei", "d1", "vdd", "p", s["swi"], count=1)
 
     # correction pair into the bias node
     mos("N7A", "d2", "c", "s7a", "vss", "n", s["n7w"], s["n7l"], count=1)
