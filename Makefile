@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAF_CELLS := ct_rx ct_latch ct_gate ct_half
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists test typical skew-budget crossings clean
+.PHONY: all venv netlists test typical skew-budget crossings datasheet clean
 
 all: venv netlists
 
@@ -105,3 +105,8 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# outside CI: the datasheet's plots and tables from the last sign-off run
+datasheet: venv
+	$(PY) scripts/datasheet_plots.py --gates build/signoff/caltaper \
+	    --skew build/signoff/caltaper --values "CI=build/signoff/caltaper/spec/values.csv"

@@ -5,7 +5,7 @@ caltaper filter: whole circuit with three tones on the RF port
 .param ten=2n
 .param voc=63.2456m
 .param toffset=200e6
-.param tstart={flo > 0.7e9 ? 32n : 78n}
+.param tstart={flo > 0.7e9 ? 40n : 78n}
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice

@@ -3,7 +3,7 @@ caltaper pulses: whole circuit, RF port terminated, no tone
 .param tclk={0.5/flo}
 .param tedge=83.3p
 .param ten=2n
-.param tsettle={flo > 0.7e9 ? 32n : 78n}
+.param tsettle={flo > 0.7e9 ? 40n : 78n}
 .param cycles=8
 .param tstop={tsettle+cycles/flo+20p}
 
@@ -34,7 +34,7 @@ rload rf 0 50
 xdut clk en rf vdd 0 caltaper
 
 * The window starts after the duty loop has settled from en rising, which the
-* startup bench gives as at most 29 ns at a 2 GHz clock and 74 ns at 0.8 GHz
+* startup bench gives as at most 38 ns at a 2 GHz clock and 55 ns at 0.8 GHz
 * over the corners. skew_settled checks that the window holds settled skew.
 .tran 4p {tstop} {tsettle}
 

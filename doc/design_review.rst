@@ -58,8 +58,8 @@ is covered by a test or a sign-off row, named below. Rows are those of
        fails a 4.0 ps row in about a third of seed sets.
      - medium
      - The skew budget aims below 3.0 ps root sum square.
-     - rows skew_sigma_01 to skew_sigma_30; the datasheet states the sample
-       count (not written yet)
+     - rows skew_sigma_01 to skew_sigma_30; ``doc/datasheet.rst`` states the
+       sample count and the 95% range of each sigma
    * - R6
      - Rejection with real switches is about 1 dB below the ideal-switch
        estimate, near 7 dB at ss_hot.

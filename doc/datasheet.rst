@@ -1,0 +1,470 @@
+caltaper datasheet
+==================
+
+caltaper is the four-path clock and switch core of a tunable shunt N-path
+band-pass filter, built in IHP SG13G2 with sg13_lv MOS. It takes a clock at
+twice the LO, divides it into four quadrature phases, turns them into four
+non-overlapping 25% pulses and drives four NMOS shunt switches through
+exponential-taper inverter chains. Each switch connects the RF node to its own
+27 pF MIM baseband capacitor for a quarter of the LO period, so the RF node
+sees a high impedance near the LO and a few ohms away from it. The LO tunes
+from 0.4 to 1.0 GHz, and the main figure is the skew between adjacent phases
+under mismatch at the lowest supply.
+
+::
+
+   clk (50 ohm) --> ct_rx --ck/ckb--> ct_div --i,ib,q,qb--> ct_comb --p0..p3--> ct_drivers --g0..g3--> switches
+                    |  duty-cycle                                                (8 x ct_half,              |
+                    |  correction loop                                            drawn and extracted)      |
+                    en ----------------------------------> (en)                                             |
+                                                                  rf (50 ohm source, 50 ohm load) ---------+--> bb0..bb3 (4 x cap_cmim)
+
+The receiver (ct_rx) terminates the clock in 50 ohms, squares it up with a
+self-biased inverter and holds the ck duty cycle at 50% with a continuous
+correction loop. The divider (ct_div) is two static latches in a master-slave
+loop, and the combiner (ct_comb) ANDs adjacent phases with en. The drawn block
+ct_drivers holds the four chains and their 180 um switches. The README lists
+every cell, and ``doc/sizing.rst`` tells how the chains were sized.
+
+The core holds no synthesised logic (the divider and combiner are
+transistor-level CMOS and en is a static pin), so the specification's logic
+bench, reset test, OpenROAD flow and logic fault do not apply.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - clock at twice the LO (0.8 to 2.0 GHz), AC-coupled and terminated in
+       50 ohms on chip
+   * - en
+     - input
+     - static enable at CMOS levels. Low stops the receiver's bias current,
+       holds ck low and ckb high, forces every switch gate low, and equalises
+       and resets the duty-cycle correction loop
+   * - rf
+     - inout
+     - RF node, shunted by the four switches
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     -
+
+These nodes are internal and carry no pin. They are named as in the netlists
+and the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Description
+   * - bb0 to bb3
+     - baseband capacitor of each path, four 67 um cap_cmim squares (27 pF)
+       to vss
+   * - g0 to g3
+     - switch gates, high for a quarter of the LO period each, in phase order
+   * - p0 to p3
+     - combiner outputs, the chain inputs
+   * - ck, ckb
+     - receiver outputs at twice the LO
+   * - i, ib, q, qb
+     - divider outputs, the four quadrature phases
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - LO frequency
+     - 0.4
+     -
+     - 1.0
+     - GHz
+   * - Clock at clk (twice the LO)
+     - 0.8
+     -
+     - 2.0
+     - GHz
+   * - RF source and load
+     -
+     - 50
+     -
+     - ohm
+   * - RF available power
+     -
+     - -20
+     -
+     - dBm
+
+Every bench drives clk from a 1.2 Vpp open-circuit source behind 50 ohms with
+50 ps 20 to 80% edges, so the pad swings 0.6 Vpp. en comes from the supply
+through two kit inverters, as the chip's logic would drive it, and the
+whole-circuit benches hold it low for their first 2 ns. The figures are taken
+at the four sign-off corners below. The other
+crossings of these ranges were run once outside CI (``doc/crossings.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 105 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -40 C
+     - best case
+
+Electrical characteristics
+--------------------------
+
+Min and Max are the least and greatest figure over the corners, LO ends and
+samples in the Conditions column, and Typ is the figure at tt and a 1.0 GHz
+LO. A row that runs at one condition alone gives its figure under Typ when
+that is tt, and under Max otherwise. In the From column, "extracted" is the
+whole circuit with ct_drivers extracted from its layout (capacitance only)
+and the other blocks as schematics with junction areas and estimated wire
+loads, "schematic" is the receiver and divider from their schematics, and
+"model" is the real-number filter model. The jitter row is an estimate from
+``.noise`` integrated per stage, because ngspice has no periodic noise
+analysis (``doc/jitter.rst``).
+
+The table is generated by ``scripts/datasheet_plots.py`` from the
+``values.csv`` of the sign-off runs named in the Run column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What ran
+   * - CI 6fe3115
+     - ``.ci/run`` on a clean clone of commit 6fe3115, ``signoff run
+       signoff/caltaper.toml``
+   * - jitter rerun
+     - ``signoff sim signoff/caltaper.toml jitter`` at every corner, on the
+       blocks after 6fe3115 (receiver middle pair, latch keepers, duty loop
+       start-up)
+
+.. characteristics table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - Supply power
+     - tt, 1.0 GHz
+     -
+     - 8.85
+     -
+     - mW
+     - at most 12
+     - extracted
+     - CI 6fe3115
+   * - Centre loss
+     - tt, 1.0 GHz
+     -
+     - 1.29
+     -
+     - dB
+     - at most 2
+     - extracted
+     - CI 6fe3115
+   * - Rejection 200 MHz below centre
+     - every corner, 0.4 and 1.0 GHz
+     - 7.16
+     - 10.1
+     - 12.2
+     - dB
+     - at least 6
+     - extracted
+     - CI 6fe3115
+   * - Rejection 200 MHz above centre
+     - every corner, 0.4 and 1.0 GHz
+     - 7.22
+     - 9.26
+     - 9.84
+     - dB
+     - at least 6
+     - extracted
+     - CI 6fe3115
+   * - Switch gate 20 to 80% rise
+     - ss_hot, 1.0 GHz
+     -
+     -
+     - 48.5
+     - ps
+     - at most 70
+     - extracted
+     - CI 6fe3115
+   * - Switch gate 80 to 20% fall
+     - ss_hot, 1.0 GHz
+     -
+     -
+     - 51.2
+     - ps
+     - at most 70
+     - extracted
+     - CI 6fe3115
+   * - Least gap between adjacent gate pulses
+     - every corner, 0.4 and 1.0 GHz
+     - 18.2
+     - 29.5
+     - 53.2
+     - ps
+     - at least 0
+     - extracted
+     - CI 6fe3115
+   * - Least gap, every mismatch sample
+     - ss_cold, 1.0 GHz, 30 samples
+     - 47.6
+     -
+     - 55
+     - ps
+     - at least 0 (stretch)
+     - extracted
+     - CI 6fe3115
+   * - Skew sigma, each adjacent pair
+     - ss_cold, 1.0 GHz, 30 samples
+     - 2.24
+     -
+     - 2.55
+     - ps
+     - at most 4, at most 2.5 (stretch)
+     - extracted
+     - CI 6fe3115
+   * - Nominal skew, largest pair
+     - every corner, 0.4 and 1.0 GHz
+     - 1.46
+     - 1.69
+     - 3.69
+     - ps
+     - at most 1
+     - extracted
+     - CI 6fe3115
+   * - Latch output crossing
+     - every corner, 0.4 and 1.0 GHz
+     - 0.835
+     - 4.47
+     - 5.59
+     - ps
+     - at most 5
+     - extracted
+     - CI 6fe3115
+   * - Receiver start-up
+     - every corner, 0.4 and 1.0 GHz
+     - 14.9
+     - 17.2
+     - 20.1
+     - ns
+     - at most 100
+     - schematic
+     - CI 6fe3115
+   * - Duty settled
+     -
+     -
+     -
+     -
+     - ns
+     - at most 100
+     - schematic
+     - no figure
+   * - Divider start from an equal state
+     -
+     -
+     -
+     -
+     - ns
+     - at most 5
+     - schematic
+     - no figure
+   * - Receiver bias loop phase margin
+     - every corner
+     - 90.6
+     - 90.6
+     - 92.1
+     - deg
+     - at least 60
+     - schematic
+     - CI 6fe3115
+   * - Duty loop phase margin
+     - every corner, 0.4 and 1.0 GHz
+     - 77.6
+     - 93.3
+     - 114
+     - deg
+     - at least 60
+     - schematic
+     - CI 6fe3115
+   * - Stochastic jitter at g0, an estimate
+     - every corner, 1.0 GHz
+     - 127
+     - 203
+     - 356
+     - fs
+     - at most 150 (stretch)
+     - extracted
+     - jitter rerun
+   * - Model against transistors, rejection
+     -
+     -
+     -
+     -
+     - dB
+     - at most 1.5
+     - model
+     - no figure
+
+.. characteristics table end
+
+In these runs skew_nominal misses at every corner and latch_crossing at
+ss_cold and ss_hot. duty_settled has no figure because the duty does not
+settle after the supply ramp at a 0.4 GHz LO, divider_start has none because
+its ss_cold runs stopped at their time limit, and model_agreement has none
+because the model is not built yet. Of the stretch rows, jitter_stretch misses
+at every corner but ff_cold and skew_sigma_01_stretch misses. Each of these
+stands in ``signoff/pending`` with its figure and reason.
+
+The drawn block alone (``signoff run signoff/ct_drivers.toml``) has no DRC
+error, matches its schematic in LVS, covers 7562 um^2 and gives a 51.4 ps
+worst gate edge at ss_hot (``doc/layout.rst``).
+
+Skew under mismatch
+-------------------
+
+The skew rows take the sigma of each adjacent-phase skew over 30 mismatch
+samples at ss_cold (1.08 V, -40 C) and a 1.0 GHz LO, on the extracted
+ct_drivers. Skew is untrimmed. A sigma from 30 samples has about 13% standard
+error, so the table gives the 95% range of the true sigma beside each
+estimate (chi-square with 29 degrees of freedom, 0.80 to 1.34 times the
+estimate). The mean is the fixed part, which the nominal skew row judges.
+
+.. skew table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Samples
+     - Mean (ps)
+     - Sigma (ps)
+     - 95% range of sigma (ps)
+   * - 01
+     - 30
+     - -1.60
+     - 2.55
+     - 2.03 to 3.43
+   * - 12
+     - 30
+     - +2.96
+     - 2.24
+     - 1.78 to 3.01
+   * - 23
+     - 30
+     - -1.13
+     - 2.32
+     - 1.85 to 3.12
+   * - 30
+     - 30
+     - -0.23
+     - 2.30
+     - 1.83 to 3.10
+
+.. skew table end
+
+.. image:: skew_histogram.png
+   :width: 100%
+
+The upper end of every range lies below the 4.0 ps limit. The 2.5 ps stretch
+limit lies inside every range, so 30 samples cannot tell whether the stretch
+rows are met. The split of this sigma by block is in ``doc/skew_budget.rst``.
+
+Curves
+------
+
+The plot below shows the switch gates at ss_hot (1.08 V, 105 C) and a
+1.0 GHz LO, the corner of the edge rows, from the nominal pulses run of the
+CI 6fe3115 run. The dotted lines are 20, 50 and 80% of the supply.
+
+.. image:: gate_waveforms.png
+   :width: 100%
+
+The rejection against offset from the centre and the sensitivity of the
+rejection to skew come from the real-number model and are drawn by its own
+script. The model is not built yet, so these two images are still missing.
+
+.. image:: rejection_offset.png
+   :width: 100%
+
+.. image:: skew_sensitivity.png
+   :width: 100%
+
+The drawn ct_drivers is pictured below by ``layout/png.py``
+(``doc/layout.rst``).
+
+.. image:: ct_drivers_layout.png
+   :width: 100%
+
+Regenerating
+------------
+
+The figures and both generated tables come from one command, run from the
+project's root on the folders of a sign-off run::
+
+    .venv/bin/python scripts/datasheet_plots.py \
+        --gates build/signoff/caltaper --skew build/signoff/caltaper \
+        --values "CI=build/signoff/caltaper/spec/values.csv"
+
+Each ``--values`` entry labels the rows it holds, and a later entry replaces
+the rows of an earlier one. The table above took its jitter row from a
+second entry, the ``values.csv`` of the jitter rerun. The paragraphs below the
+two generated tables name the rows that miss and the ranges against the
+limits, so they must be checked against every new run.
