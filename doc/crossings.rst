@@ -183,6 +183,35 @@ duty pattern of 5 to 7.5 ps on the nominal skew. The correction loop is
 slowest at a 0.8 GHz clock, and the best-case rhigh and MIM shorten its
 filters without raising its gain. This case is listed in ``signoff/pending``.
 
+The tables above ran on the receiver and latch as they stood before the
+p-heavy middle pair, the single keeper imbalance and the staged release of
+the correction loop. Of the crossings only ss_hot_bcs at a 0.4 GHz LO has run
+on the merged design (the startup and pulses lines of ``make crossings``, and
+the dcc_loop bench there):
+
+.. list-table:: ss_hot_bcs, 0.4 GHz LO, merged design
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - duty_settled_ns, ramp / en
+     - 89.8 / 75.6 ns
+   * - settled ck duty error (duty_ps)
+     - -5.57 ps
+   * - skews 01, 12, 23, 30
+     - -5.87, +6.07, -5.50, +5.29 ps
+   * - latch crossing, least gap
+     - 2.42 ps, 41.9 ps
+   * - dcc_loop
+     - no figure: averaged ck - ckb stays below zero over the bench's
+       -4 to +4 uA of correction
+
+So the loop now settles in time there but runs out of correction range, and
+the duty error stays. Twice the correction-pair tail (a scratch copy) brought
+it to -3.8 ps but cut the loop margin at ss_cold and 1.0 GHz to 33 degrees,
+because the pair's transconductance rose with its range. The case stays in
+``signoff/pending``.
+
 The divstart runs of ``make crossings`` first printed no figure: with
 ``--samples 0`` signoff leaves out the only row that gives the bench its LO,
 so the post script found no SIGNOFF_FLO. The recipe now gives divstart
