@@ -22,6 +22,7 @@ FATAL = ("error", "aborted", "timestep too small", "singular matrix",
 
 STEP_FAILED = re.compile(r"^warning: (dynamic gmin|true gmin|gmin|source) stepping failed$")
 STEP_DONE = re.compile(r"^note: (dynamic gmin|true gmin|gmin|source) stepping completed$")
+SINGULAR = re.compile(r"^warning: singular matrix:")
 
 MARKER = "jitter:"
 MARKER_LINE = re.compile(rf"^\s*{MARKER}\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -62,13 +63,15 @@ def root_sum_square(values):
 def check_log(text, source="ngspice"):
     # A failed gmin step is only a warning when a later homotopy step of the
     # same operating point completes, as source stepping often does at ss_hot.
-    # A failure that nothing completes after stays fatal.
+    # KLU's singular matrix on the first Newton try of the extracted core is
+    # followed by gmin stepping in the same way. A failure that nothing
+    # completes after stays fatal.
     unrecovered = None
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith(MARKER):
+        if not lowered or lowered.startswith(MARKER):
             continue
-        if STEP_FAILED.match(lowered):
+        if STEP_FAILED.match(lowered) or SINGULAR.match(lowered):
             unrecovered = unrecovered or line.strip()
             continue
         if STEP_DONE.match(lowered):

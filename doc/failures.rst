@@ -317,3 +317,23 @@ the falls came up to 0.9 ps late and the latch crossing reached 5.33 ps at
 ss_cold, because the latch already lets its falling output lead by 2.5 to
 3.9 ps at the slow corners. The pair is now pm 10.5 and nm 5.5, which aligns
 ck and ckb within 0.5 ps and gives 3.58 to 3.93 ps at ss_cold.
+
+Recovered singular matrix read as a failure
+-------------------------------------------
+
+The first tt run of the model bench failed although its transient had
+completed. ngspice's first attempt at the operating point reported a
+singular matrix, gmin stepping then completed, and the shared runner's log
+check took the warning as fatal. The check now treats that warning like a
+failed gmin step, recovered when a later homotopy step of the same
+operating point completes, with a test on the recorded log.
+
+Linear gate edges in the model
+------------------------------
+
+The first model read 0.19 to 0.22 dB more rejection than the transistors at
+the slow corners. The gate edges take about 50 ps from 80 to 100% of the
+supply at ss_cold, where a linear edge takes 10 ps, so the model overstated
+the switch's conductance by 2 to 4%. The model now takes one edge shape,
+measured at 13 levels from the same transient, for every path, and the worst
+error fell to 0.10 dB.

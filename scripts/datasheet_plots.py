@@ -52,7 +52,7 @@ CHARACTERISTICS = (
 )
 TYPICAL_FLO = "1000000000.0"
 
-where_pattern = re.compile(r"^(\w+)(?: flo=([0-9.e+]+))?(?:,? (?:sample (\d+)|sigma of (\d+) samples))?$")
+where_pattern = re.compile(r"^(\w+)(?: (?!flo=)\w+=[0-9.e+-]+)*(?: flo=([0-9.e+]+))?(?:,? (?:sample (\d+)|sigma of (\d+) samples))?$")
 
 
 class PlotError(Exception):
