@@ -110,3 +110,13 @@ clean:
 datasheet: venv
 	$(PY) scripts/datasheet_plots.py --gates build/signoff/caltaper \
 	    --skew build/signoff/caltaper --values "CI=build/signoff/caltaper/spec/values.csv"
+
+# outside CI: the filter model over tone offset and injected skew, its
+# parameters from the model bench at each corner (doc/model_sweeps.rst)
+.PHONY: sweep-offset skew-sensitivity
+
+sweep-offset: all
+	$(PY) scripts/model_sweeps.py offset --out build/model_sweeps
+
+skew-sensitivity: all
+	$(PY) scripts/model_sweeps.py skew --out build/model_sweeps

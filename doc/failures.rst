@@ -337,3 +337,22 @@ supply at ss_cold, where a linear edge takes 10 ps, so the model overstated
 the switch's conductance by 2 to 4%. The model now takes one edge shape,
 measured at 13 levels from the same transient, for every path, and the worst
 error fell to 0.10 dB.
+
+Tone on a multiple of the LO
+----------------------------
+
+At a 0.4 GHz LO a tone 400 MHz above the centre lands exactly on 2 x LO and
+becomes DC on the baseband capacitors, so its rejection read anywhere from
+0.8 to 11 dB with its phase against the gates. The offset sweep leaves out
+every tone at 0 Hz or on a multiple of the LO.
+
+Skew slope of centre loss and rejection in the model
+----------------------------------------------------
+
+With one path delayed by 10 to 18 ps (a MIM on p1 in a scratch copy), the
+transistors lose 0.014 dB/ps of centre loss and 0.022 dB/ps of rejection at
+tt, while the model, given the same measured gate timing, shows almost none.
+The image response agrees within 0.5 dB. The cause is not known; gate-edge
+feedthrough into the RF node through the switch gate capacitance, which the
+model leaves out, is one candidate that has not been checked. Until it is
+settled, those two slopes are quoted from the transistors.
