@@ -58,8 +58,16 @@ module caltaper_filter (
       $fatal(1, "caltaper_filter: %s: %s = %g must be positive", file, name, value);
   endtask
 
-  initial begin : load
+  task automatic read_count(input string name, output int count);
     real value;
+    expect_key(name);
+    read_positive(name, value);
+    count = int'(value);
+    if (count < 2 || count > TABLE_MAX || value != count)
+      $fatal(1, "caltaper_filter: %s: %s = %g, expected 2 to %0d", file, name, value, TABLE_MAX);
+  endtask
+
+  initial begin : load
     string name;
 
     if (!$value$plusargs("params=%s", file))
@@ -85,11 +93,7 @@ module caltaper_filter (
     for (int k = 0; k < PATHS; k++) read_positive("gate_fall", gate_fall[k]);
 
     // edge shape, kept per direction in order of time
-    expect_key("edge_points");
-    read_positive("edge_points", value);
-    edge_points = int'(value);
-    if (edge_points < 2 || edge_points > TABLE_MAX || value != edge_points)
-      $fatal(1, "caltaper_filter: %s: edge_points = %g, expected 2 to %0d", file, value, TABLE_MAX);
+    read_count("edge_points", edge_points);
     expect_key("edge_levels");
     for (int i = 0; i < edge_points; i++) begin
       read_number("edge_levels", edge_levels[i]);
@@ -112,11 +116,7 @@ module caltaper_filter (
       if (!(shape_time[1][i] > shape_time[1][i - 1]))
         $fatal(1, "caltaper_filter: %s: fall_shape does not fall with the level", file);
 
-    expect_key("table_points");
-    read_positive("table_points", value);
-    table_points = int'(value);
-    if (table_points < 2 || table_points > TABLE_MAX || value != table_points)
-      $fatal(1, "caltaper_filter: %s: table_points = %g, expected 2 to %0d", file, value, TABLE_MAX);
+    read_count("table_points", table_points);
     expect_key("table_vgs");
     for (int i = 0; i < table_points; i++) begin
       read_number("table_vgs", table_vgs[i]);

@@ -49,6 +49,8 @@ CHARACTERISTICS = (
     ("Duty loop phase margin", ["dcc_stability"], "deg", FRONT),
     ("Stochastic jitter at g0, an estimate", ["jitter_stretch"], "fs", WHOLE),
     ("Model against transistors, rejection", ["model_agreement"], "dB", "model"),
+    ("Switch on-conductance spread of the four paths", ["switch_match"], "%", WHOLE),
+    ("Baseband capacitance spread of the four paths", ["bb_match"], "%", WHOLE),
 )
 TYPICAL_FLO = "1000000000.0"
 

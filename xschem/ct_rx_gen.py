@@ -63,10 +63,10 @@ NOTES = {
     "RS6": "degeneration between split tails: no headroom lost, and the gain no longer rises by the cold corners' kT/q",
     "MP6A": "wide, short mirror: its gm keeps the proportional path small where the conversion is largest "
             "(ss_cold, 2 GHz clock)",
-    "CI": "integrator, about 0.09 pF, sets the crossover (38 MHz at ss_cold with a 2 GHz clock, where the "
-          "conversion is largest, for 65 degrees of margin)",
-    "RZ": "zero near 2.5 ns against the bias node's lag. With CI it gives the most gain that keeps about "
-          "65 degrees at ss_cold with a 2 GHz clock, because the 0.8 GHz clock corners settle on that gain",
+    "CI": "integrator, about 0.09 pF, sets the crossover (39 MHz at ss_cold with a 2 GHz clock, where the "
+          "conversion is largest, for 63 degrees of margin)",
+    "RZ": "zero near 2.5 ns against the bias node's lag. With CI it gives the most gain that keeps over "
+          "60 degrees at ss_cold with a 2 GHz clock, because the 0.8 GHz clock corners settle on that gain",
     "MNR": "with MPR resets the integrator to the pair's diode node until the late enable",
     "RS7": "degeneration as RS6; the tails also set the correction range of about +-10 uA",
     "RI": "into the bias node, which only moves x - y by I RF, so the bias loop does not fight it",
