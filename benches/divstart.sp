@@ -41,7 +41,9 @@ xwlcomb p0 p1 p2 p3 0 wl_comb
 * The sparse solver stays. KLU gives the same figures here and is no faster.
 .options sparse
 
-.tran 5p 30n
+* 20 ns leaves 30 clock periods after the row's 5 ns in which every one
+* must toggle i and q once
+.tran 5p 20n
 
 .control
 set wr_singlescale

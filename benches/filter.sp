@@ -5,7 +5,7 @@ caltaper filter: whole circuit with three tones on the RF port
 .param ten=2n
 .param voc=63.2456m
 .param toffset=200e6
-.param tstart={flo > 0.7e9 ? 40n : 78n}
+.param tstart={flo > 0.7e9 ? 40n : 30n}
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/ct_div.spice
@@ -36,9 +36,13 @@ rload rf 0 50
 
 xdut clk en rf vdd 0 caltaper
 
-* The window starts after the duty loop has settled (as in the pulses bench)
-* and after at least 30 ns, about eight baseband time constants. Its 10 ns
-* hold whole periods of all three tones at both LO ends.
+* The window starts after at least 30 ns, about eight baseband time
+* constants, and with a 1.0 GHz LO after the duty loop has settled (as in the
+* pulses bench). With a 0.4 GHz LO it starts at 30 ns although the loop needs
+* up to 55 ns: its last picoseconds of duty error are 2.5 times smaller
+* against the LO period there, and starting at 30 ns instead of 78 ns moved
+* every figure by at most 0.01 dB at tt, ss_cold and ss_hot. The 10 ns hold
+* whole periods of all three tones at both LO ends.
 .tran 5p {tstart+10n} {tstart}
 
 .control

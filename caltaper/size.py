@@ -61,7 +61,9 @@ POWER_FLO_HZ = 1.0e9
 
 # One gate finger per instance, so the schematic draws the per-instance
 # errors as often as the extracted layout, which has a device per finger.
-INSTANCE_MAX_UM = 2.0
+# Fingers up to 6 um keep the extracted block small enough for CI and cost
+# about 0.05 ps per pair in the per-instance width and length draws.
+INSTANCE_MAX_UM = 6.0
 CIN1_STEP_FF = 0.5
 CIN1_MOST_FF = 60.0
 STAGES_MOST = 10

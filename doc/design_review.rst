@@ -192,12 +192,16 @@ Second round
        orders)
 
 For R12 we looked at the extracted ct_drivers: 648 MOS against the
-schematic's 424 instances, since each of a half's four 8-finger switches
-becomes eight devices while the one-finger chain devices stay one each. No
-device carries a merged ``m=``. With mismatch drawn per finger, the
-chains-only split on the extracted block (1.18 to 1.82 ps a pair) reads
-about the same as on the schematic (1.38 to 1.99 ps), within the spread of a
-20-sample sigma (``doc/skew_budget.rst``).
+schematic's 424 instances on the first drawing, since each of a half's four
+8-finger switches became eight devices while the one-finger chain devices
+stayed one each. No device carries a merged ``m=``. With mismatch drawn per
+finger, the chains-only split on that extracted block (1.18 to 1.82 ps a
+pair) read about the same as on the schematic (1.38 to 1.99 ps), within the
+spread of a 20-sample sigma (``doc/skew_budget.rst``). Those 648 devices
+made CI run over its CPU budget, so the block is now drawn with chain
+fingers of up to 6 um and 4-finger switches: 272 MOS against 176 instances,
+counted in the extracted netlist of ``make layout-check``. The split has not
+been rerun on this drawing.
 
 The correction loop keeps the skew untrimmed. It holds no code or stored
 state, it runs continuously while en is high, and its own pair's offset is

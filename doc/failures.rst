@@ -352,7 +352,39 @@ Skew slope of centre loss and rejection in the model
 With one path delayed by 10 to 18 ps (a MIM on p1 in a scratch copy), the
 transistors lose 0.014 dB/ps of centre loss and 0.022 dB/ps of rejection at
 tt, while the model, given the same measured gate timing, shows almost none.
-The image response agrees within 0.5 dB. The cause is not known; gate-edge
-feedthrough into the RF node through the switch gate capacitance, which the
-model leaves out, is one candidate that has not been checked. Until it is
-settled, those two slopes are quoted from the transistors.
+The image response agrees within 0.5 dB. The likely cause is gate-edge
+feedthrough into the RF node through the switch gate capacitance and channel
+charge, which the model leaves out: with no tone, the delayed path raises the
+LO component of v(rf) from 0.03 to 0.95 mV against about 27 mV of centre
+tone (``doc/model_sweeps.rst``). The model does not carry it yet, so those
+two slopes are quoted from the transistors.
+
+CI over its CPU budget
+----------------------
+
+CI took 15261 CPU-seconds (4.2 CPU-hours) against 2.5. Every whole-circuit
+transient spent over 90% of its time evaluating PSP devices, and the
+extracted ct_drivers held 648 of the circuit's 864, because Magic extracts
+each gate finger as a device and the chain was split into 2 um fingers. The
+chain now uses fingers of up to 6 um and the switch 5.6 um fingers (272
+devices), which halves the CPU time of an extracted pulses run for 0.04 ps
+of predicted skew sigma a pair. The filter window at a 0.4 GHz LO starts at
+30 ns, where its figures are within 0.01 dB of the settled ones, divstart runs
+20 ns instead of 30, and CI no longer repeats the tt benches of ``make
+typical``. A tighter reltol or the trapezoidal method had taken only 5 to
+10% off a run.
+
+Nominal skew at ss_hot with a 0.4 GHz LO
+----------------------------------------
+
+The largest nominal skew read 1.80 ps at ss_hot with a 0.4 GHz LO, against
+1.0 ps, in an alternating pattern over the pairs. The duty loop left 1.37 ps
+of ck duty error there, because with a 0.8 GHz clock the averaged ck - ckb
+is 2.5 times smaller per picosecond than at 2 GHz and the loop's DC gain was
+only a few. A longer integrator mirror barely helped, and a wider correction
+tail alone raised the crossover and cost margin at ss_cold. The correction
+pair now has three times the tail current and a shorter degeneration, CI
+has 3.5 times the area and RZ is at its minimum length, so the crossover
+stays near 42 MHz while the DC gain and the correction range grow. The duty
+error at ss_hot and 0.4 GHz fell to 0.38 ps and the nominal skew to 0.80 ps
+(scratch runs on the first drawing of ct_drivers).

@@ -22,7 +22,7 @@ linear gradient in x or y moves the four paths alike.
 In a half, each stage's one-finger devices are drawn as one multi-finger
 device with its gates joined, so neighbouring fingers share diffusion. Magic
 still extracts one device per finger. The switch is four 22.5 um devices of
-eight fingers under the chain, sources on the rf strips and drains on the bb
+four 5.6 um fingers under the chain, sources on the rf strips and drains on the bb
 bar. A substrate tie row runs under each vss rail and an n-well tie row under
 each vdd rail, within 20 um of every N+ area.
 
@@ -68,8 +68,8 @@ bench probes path 0's stages.
 Results
 -------
 
-From ``signoff run signoff/ct_drivers.toml`` in the clean-clone CI run
-(extracted, capacitance only):
+From ``signoff run signoff/ct_drivers.toml`` in the clean-clone CI run of
+commit CIREF (extracted, capacitance only):
 
 .. list-table::
    :header-rows: 1
@@ -81,19 +81,29 @@ From ``signoff run signoff/ct_drivers.toml`` in the clean-clone CI run
    * - LVS
      - match
    * - Area
-     - 7562 um^2
+     - 6479 um^2
    * - Extracted wiring capacitance
-     - 840 fF
+     - 697 fF
    * - gate_edge at ss_hot, 1.0 GHz LO
-     - 51.4 ps (limit 70 ps)
+     - 47.9 ps (limit 70 ps)
    * - Layout fault (no substrate tie row)
      - caught by DRC (LU.b)
 
-The extracted netlist holds 648 MOS against the schematic's 424 instances.
-The chain keeps its 49 devices a half, and each half's four switches become
-32 finger devices. No device carries an ``m=``, and the nets are the
-schematic's 39. Chain widths come out up to 0.3% wide (1.855 um is drawn as
-1.86 um), within the 1% that LVS allows.
+The extracted netlist holds 272 MOS against the schematic's 176 instances.
+The chain keeps its 18 devices a half, and each half's four switches become
+16 finger devices. No device carries an ``m=``, and the nets are the
+schematic's 39. Widths come out up to 0.2% wide (5.625 um is drawn as
+5.63 um), within the 1% that LVS allows.
+
+The fingers are up to 6 um wide in the chain and 5.6 um in the switch. With
+the first drawing's 2 um chain fingers and 2.8 um switch fingers the block
+extracted to 648 MOS, and every whole-circuit transient spent most of its
+time in those devices, so CI ran over its CPU budget. The wider fingers halve
+the CPU time of an extracted pulses run (about 170 to 86 CPU-seconds for a
+mismatch sample at ss_cold) and cost about 0.05 ps of skew sigma a pair in
+the sizer's per-instance term (``doc/sizing.rst``). A 5.6 um switch finger fed
+from one side adds about 1 to 2 ps of gate RC, which the capacitance-only
+extraction leaves out.
 
 ``make layout-check`` extracts the block and prints each path's centroid and
 the wiring capacitance of its input and gate nets, which must lie within 2% of
@@ -102,16 +112,18 @@ the four-path mean. A coupling capacitor counts for both of its nets.
 ::
 
    path  centroid_x_um  centroid_y_um  input_fF  dev_%  gate_fF  dev_%
-      0         60.440          0.000     22.51  +0.28    62.61  +0.27
-      1         60.440          0.000     22.29  -0.70    62.23  -0.33
-      2         60.440          0.000     22.34  -0.49    62.22  -0.35
-      3         60.440          0.000     22.65  +0.90    62.69  +0.41
-   mean                                   22.45           62.44
+      0         38.000          0.000     18.04  +0.44    50.52  +0.28
+      1         38.000          0.000     17.83  -0.73    50.20  -0.35
+      2         38.000          0.000     17.86  -0.57    50.21  -0.32
+      3         38.000          0.000     18.12  +0.87    50.57  +0.39
+   mean                                   17.96           50.38
 
 The check sums static capacitance, so it cannot see the coupling to a strap
 that switches the other way. The nominal skew of the whole circuit is the
 check for that: with the interleaved straps, the extracted block's nominal
-skews match the schematic's within 0.4 ps at tt.
+skews matched the schematic's within 0.4 ps at tt on the first drawing with
+narrow fingers, and the drawing with wide fingers reads 0.24 ps at most at
+tt and 1.0 GHz (a scratch pulses run of the same sources).
 
 Extraction is capacitance only, so the resistance of the bb and g straps is
 not simulated.

@@ -304,11 +304,20 @@ offset, and the image within 1.0 dB at 0 ps and 0.5 dB with skew.
 The model does not follow the transistors in how skew moves the centre loss
 and the rejection. On the transistors the centre loss rises by 0.014 dB/ps
 and the rejection at +200 MHz falls by 0.022 dB/ps, while the model with the
-same gate timing reads -0.003 and -0.004 dB/ps. The cause is not known. One
-candidate, not checked, is the feedthrough of the gate edges into the RF
-node through the switches' gate capacitance, which the model leaves out.
-Four equal paths cancel it at the LO, and a delayed path leaves a component
-at the LO that adds to the centre tone. Until this is settled, the model's
-slopes of centre loss and rejection against skew are not to be used, and
-the transistor slopes given here stand for tt. The image, which is the figure
-that skew mainly sets, agrees.
+same gate timing reads -0.003 and -0.004 dB/ps. The likely cause is the
+feedthrough of the gate edges into the RF node through the switches' gate
+capacitance and channel charge, which the model leaves out. Four equal paths
+cancel it at the LO, and a delayed path leaves a component at the LO that
+adds to the centre tone. Two pulses runs at tt and 1.0 GHz with no tone show
+its size: the LO component of v(rf) is 0.03 mV without the capacitor and
+0.95 mV with the 5.2 um capacitor on p1 (the 18.5 ps case above), and the
+4 x LO component 5.6 and 6.3 mV. The centre tone leaves about 27 mV at the
+RF node, so 0.95 mV can move the centre loss by up to 0.3 dB, the size of
+the 0.27 dB that the transistors show. The phase of the feedthrough against
+the tone was not checked, so this is a likely cause, not a shown one. These
+two runs were copies of the CI run's tt pulses deck of commit b18d78c, with
+the extracted ct_drivers of that commit and v(rf) added to the saved nodes.
+Until the model carries the feedthrough, its slopes of centre loss and
+rejection against skew are not to be used, and the transistor slopes given
+here stand for tt. The image, which is the figure that skew mainly sets,
+agrees.

@@ -31,7 +31,7 @@ Stages
 ------
 
 The unit inverter is a 1 um nmos and a 2.4 um pmos at L = 0.13 um. Every
-device is split into instances of one finger of at most 2 um, and each half
+device is split into instances of one finger of at most 6 um, and each half
 holds half of them. The kit draws its length (2 nm) and width (4 nm) errors
 once per instance, and Magic extracts every finger as its own device, so the
 schematic and the extracted block average the same number of draws.
@@ -47,27 +47,27 @@ schematic and the extracted block average the same number of draws.
    * - 1
      - 1.201
      - 40.00
-     - 7.73, 2
-     - 18.55, 5
+     - 7.73, 1
+     - 18.55, 2
    * - 2
      - 1.443
      - 48.05
-     - 9.28, 3
-     - 22.28, 6
+     - 9.28, 1
+     - 22.28, 2
    * - 3
      - 1.734
      - 69.35
-     - 13.40, 4
-     - 32.16, 9
+     - 13.40, 2
+     - 32.16, 3
    * - 4
      - 2.083
      - 120.23
-     - 23.23, 6
-     - 55.75, 14
+     - 23.23, 2
+     - 55.75, 5
    * - switch
      -
      - 250.4 with wire
-     - 180, 4 of 22.5 um (8 fingers) per half
+     - 180, 4 of 22.5 um (4 fingers) per half
      -
 
 The switch's on-resistance is 3.6 ohm at tt and 5.2 ohm at ss_hot, from an
@@ -219,8 +219,8 @@ a path against 1.17 mW measured for one path with its gate at tt.
      - 47.5
      - 1.243
      - 25.4
-     - 0.22
-     - 1.63
+     - 0.35
+     - 1.67
    * - 6
      - 17.5
      - 14.31
@@ -228,8 +228,8 @@ a path against 1.17 mW measured for one path with its gate at tt.
      - 48.4
      - 1.249
      - 29.9
-     - 0.34
-     - 2.66
+     - 0.52
+     - 2.72
    * - 8
      - 8.0
      - 31.30
@@ -237,16 +237,18 @@ a path against 1.17 mW measured for one path with its gate at tt.
      - 48.7
      - 1.227
      - 32.9
-     - 0.52
-     - 4.14
+     - 0.69
+     - 4.18
 
 Power binds at every N, because both terms of the variance fall as C_in,1
 grows while power grows more slowly. Fewer stages leave more of the budget
 to the first stage, so N = 4 at 40 fF wins, and its last taper of 2.08 keeps
-the edge at 47.5 ps. Splitting every device into one-finger instances takes
-the per-instance term from 0.87 ps (one instance per device) to 0.22 ps, so
-the threshold term now dominates. With a 4.6 mW budget the sizer would pick
-N = 4 at 33 fF and predict 1.81 ps a pair.
+the edge at 47.5 ps. Splitting every device into one-finger instances of at
+most 6 um takes the per-instance term from 0.87 ps (one instance per device)
+to 0.35 ps, so the threshold term dominates. Instances of at most 2 um gave
+0.22 ps and 1.63 ps a pair, but the extracted block then held 648 MOS and
+CI ran over its CPU budget. The 6 um limit halves the CPU time of every
+extracted transient for 0.04 ps a pair.
 
 The first stage now draws 49.3 fF of charge plus 10 fF of wire from ct_gate,
 five times the first cut's load. The first cut's ct_gate (a 3 um pmos and a
@@ -305,7 +307,10 @@ Check against the simulator
 
 Every figure below is from the schematic (ct_half from xschem, the levels
 above as SPICE, junction areas from the kit, estimated wire loads), run with
-``signoff sim`` on 1.0 GHz. The block's own bench is a product run. The
+``signoff sim`` on 1.0 GHz. These runs were made with instances of at most
+2 um, before the 6 um limit, so the sizer's prediction then was 1.63 ps a
+pair. The extracted block with 6 um fingers is judged in the clean-clone CI
+run that the README names. The block's own bench is a product run. The
 whole-circuit runs use scratch copies of the configuration and netlists in
 which ct_drivers is a cell and, as said above, ct_gate has the combiner's
 larger output stage.

@@ -4,14 +4,14 @@
 
 # ct_half sizes, exactly as in xschem/ct_half.sch (per stage: pmos count, w, nmos count, w)
 set stages {
-    {5 1.855 2 1.93}
-    {6 1.855 3 1.545}
-    {9 1.785 4 1.675}
-    {14 1.99 6 1.935}
+    {2 4.635 1 3.865}
+    {2 5.57 1 4.64}
+    {3 5.36 2 3.35}
+    {5 5.575 2 5.805}
 }
 set switch_count 4
 set switch_w 22.5
-set switch_ng 8
+set switch_ng 4
 set gate_l 0.13
 
 # drawing helpers, all in um
@@ -73,12 +73,12 @@ set margin 0.6
 set gap 1.6
 set bb_bar {0.3 0.9}
 set switch_bottom 1.3
-set vss_rail {5.4 6.4}
-set nmos_bottom 6.82
-set out_bar {9.7 10.2}
-set pmos_bottom 10.55
-set vdd_rail {13.5 14.9}
-set well_top 15.2
+set vss_rail {8.25 9.25}
+set nmos_bottom 9.67
+set out_bar {16.45 16.95}
+set pmos_bottom 17.3
+set vdd_rail {23.85 25.25}
+set well_top 25.55
 
 set out_y [mid $out_bar]
 
@@ -149,7 +149,7 @@ foreach stage $stages {
 set g_x [expr {$x - $gap / 2.0}]
 
 # switch: four devices spread under the chain, rf on the sources, bb on the drains
-set finger_w [expr {round($switch_w / $switch_ng * 100) / 100.0}]
+set finger_w [expr {round($switch_w / $switch_ng * 200) / 200.0}]
 set switch_cell [expr {$switch_ng * 0.51 + 0.3}]
 set switch_pitch [expr {($g_x - 1.2 - $margin - $switch_count * $switch_cell) / ($switch_count - 1) + $switch_cell}]
 set rf_x {}

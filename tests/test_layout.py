@@ -124,7 +124,7 @@ def test_script_sizes_match_the_schematic():
                                           (ROOT / "xschem" / "ct_half.sch").read_text()):
         group = name.split("_")[0] if name.startswith(("MP", "MN")) else "MSW"
         devices.setdefault(group, []).append((float(width), int(fingers)))
-    assert sum(len(v) for v in devices.values()) == 53
+    assert sum(len(v) for v in devices.values()) == 22
     assert len(devices) == 2 * len(stages) + 1
 
     for index, (pmos, pmos_w, nmos, nmos_w) in enumerate(stages, 1):
