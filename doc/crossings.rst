@@ -212,6 +212,17 @@ it to -3.8 ps but cut the loop margin at ss_cold and 1.0 GHz to 33 degrees,
 because the pair's transconductance rose with its range. The case stays in
 ``signoff/pending``.
 
+A loop with three times the correction tail and CI and RZ refitted for the
+same crossover was tried for the nominal skew and not kept, because its
+mismatch samples failed divider_start and skew_settled_mismatch
+(``doc/failures.rst``). In scratch runs of that loop
+on the first drawing of ct_drivers, with ``crossings/caltaper.toml`` at
+ss_hot_bcs and a 0.4 GHz LO, the duty error fell to -3.43 ps and the skews
+to -3.83, +4.03, -3.46 and +3.23 ps, with duty_settled 81.9 ns, and dcc_loop
+still found no correction within its +-4 uA that brings the averaged ck -
+ckb to zero. ``make crossings`` has not been rerun on the drawing with wide
+fingers.
+
 The divstart runs of ``make crossings`` first printed no figure: with
 ``--samples 0`` signoff leaves out the only row that gives the bench its LO,
 so the post script found no SIGNOFF_FLO. The recipe now gives divstart

@@ -377,14 +377,22 @@ typical``. A tighter reltol or the trapezoidal method had taken only 5 to
 Nominal skew at ss_hot with a 0.4 GHz LO
 ----------------------------------------
 
-The largest nominal skew read 1.80 ps at ss_hot with a 0.4 GHz LO, against
-1.0 ps, in an alternating pattern over the pairs. The duty loop left 1.37 ps
-of ck duty error there, because with a 0.8 GHz clock the averaged ck - ckb
-is 2.5 times smaller per picosecond than at 2 GHz and the loop's DC gain was
-only a few. A longer integrator mirror barely helped, and a wider correction
-tail alone raised the crossover and cost margin at ss_cold. The correction
-pair now has three times the tail current and a shorter degeneration, CI
-has 3.5 times the area and RZ is at its minimum length, so the crossover
-stays near 42 MHz while the DC gain and the correction range grow. The duty
-error at ss_hot and 0.4 GHz fell to 0.38 ps and the nominal skew to 0.80 ps
-(scratch runs on the first drawing of ct_drivers).
+The largest nominal skew reads 1.77 to 1.80 ps at ss_hot with a 0.4 GHz LO,
+against 1.0 ps, in an alternating pattern over the pairs. The duty loop
+leaves 1.37 ps of ck duty error there, because with a 0.8 GHz clock the
+averaged ck - ckb is 2.5 times smaller per picosecond than at 2 GHz. Scaling
+the correction pair and CI up and RZ down by one factor did not hold the
+crossover, because the correction pair takes d1 as its other input and the
+capacitance on c does not scale. Most of the error was the correction pair's
+own offset current: 360 mV of clock ripple on xc took MN7B's drain below its
+source at ss_hot, and the P7 mirror held d2 60 mV above xc. A loop with three
+times the tail, a narrower pair, a 3 um CX, P7 sized for d2 near xc, CI at
+14.5 um and RZ at its minimum length met the row everywhere in scratch runs
+(0.80 ps at most, 62.7 degrees of margin). In the clean-clone CI run of
+a25c73c its mismatch samples then failed. In two of the five ss_cold samples
+of divstart the divider started only after 7.4 to 7.9 ns from both states
+(the receiver's clock is not clean for that long), and one pulses sample
+drifted 1.47 ps across the window. The wider correction range lets a
+mismatched receiver swing further before the loop settles. The loop was
+taken back to its earlier sizes, and the row stays open with this attempt
+recorded.

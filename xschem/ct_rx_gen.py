@@ -15,9 +15,9 @@ SIZES = dict(
     cc=9.0,
     rf_l=8.0, cf=4.0, sw=4.0, rd_l=15.0, cd=7.0, rp_l=27.0, cp=12.0, nd=1.0, rd2_l=28.0, swi=1.0,
     n6w=8.0, n6l=1.0, rs1_l=5.0, n6t=1.0, n6tl=1.0, p6w=8.0, p6l=0.5,
-    ci=14.5, rz_l=0.5,
-    n7w=4.5, n7l=0.5, rs2_l=0.6, n7t=7.5, n7tl=0.5, p7w=3.0, p7l=0.5,
-    riso_l=5.0, cx=3.0,
+    ci=7.8, rz_l=10.0,
+    n7w=4.0, n7l=0.5, rs2_l=2.0, n7t=2.5, n7tl=0.5, p7w=2.0, p7l=0.5,
+    riso_l=5.0, cx=2.0,
     rb_l=100.0, n8=1.0, n8l=1.0,
 )
 
@@ -63,20 +63,13 @@ NOTES = {
     "RS6": "degeneration between split tails: no headroom lost, and the gain no longer rises by the cold corners' kT/q",
     "MP6A": "wide, short mirror: its gm keeps the proportional path small where the conversion is largest "
             "(ss_cold, 2 GHz clock)",
-    "CI": "integrator, about 0.32 pF, sets the crossover (42 MHz at ss_cold with a 2 GHz clock, where the "
+    "CI": "integrator, about 0.09 pF, sets the crossover (39 MHz at ss_cold with a 2 GHz clock, where the "
           "conversion is largest, for 63 degrees of margin)",
-    "RZ": "at the kit's minimum length. The correction pair takes d1 as its other input, so the diode node "
-          "(about 11 kohm at ss_cold) acts in series with RZ and sets most of the zero against the bias "
-          "node's lag",
+    "RZ": "zero near 2.5 ns against the bias node's lag. With CI it gives the most gain that keeps over "
+          "60 degrees at ss_cold with a 2 GHz clock, because the 0.8 GHz clock corners settle on that gain",
     "MNR": "with MPR resets the integrator to the pair's diode node until the late enable",
-    "MN7A": "narrow, so the sources sit low and MN7B stays saturated under the clock ripple on xc",
-    "RS7": "short, so the pair's gm sets most of its gain. The tails set the correction range, about "
-           "+-20 uA at tt and at least 11 uA either way at ss_hot and ss_cold",
-    "MP7A": "puts d2 near xc, which cancels most of the pair's offset current, ripple included. Every mV "
-            "between c and d1 costs about 0.04 ps of duty with a 0.8 GHz clock at ss_hot",
+    "RS7": "degeneration as RS6; the tails also set the correction range of about +-10 uA",
     "RI": "into the bias node, which only moves x - y by I RF, so the bias loop does not fight it",
-    "CX": "with RI holds the clock ripple from x (about 0.87 V peak to peak with a 0.8 GHz clock) off "
-          "MN7B's drain. A larger CX costs phase at the crossover",
     "MN8": "small gates on nb (here and in the tails) keep its time constant near 10 ns at power-up",
     "RBI": "about 2 uA; the loop runs while en is low so the reset holds the integrator at balance",
 }
