@@ -266,3 +266,8 @@ The estimate errs high, as said above, so the true jitter at ss_hot may lie
 closer to 150 fs than these figures suggest, but the bench cannot show by
 how much. The row stays printed as a missed stretch row with its figure, in
 ``signoff/pending``.
+
+The tables above were made before ct_drivers was drawn with wide fingers.
+In the clean-clone CI run of 32fbf88 the estimate reads 125 fs at ff_cold,
+202 fs at tt, 280 fs at ss_cold and 355 fs at ss_hot, within 2 fs of the
+tables' totals, and the stage shares were not recomputed.

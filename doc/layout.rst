@@ -69,7 +69,7 @@ Results
 -------
 
 From ``signoff run signoff/ct_drivers.toml`` in the clean-clone CI run of
-commit CIREF (extracted, capacitance only):
+commit 32fbf88 (extracted, capacitance only):
 
 .. list-table::
    :header-rows: 1

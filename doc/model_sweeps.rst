@@ -22,6 +22,11 @@ the skew curves come from the final model. The curves of
 gate edges, which differs from the final one by at most 0.13 dB at the
 tabled offsets, and the full 25 MHz sweep has not been rerun on the final
 model. Neither make target has yet run from the project's own tree.
+All of these runs used the first drawing of ct_drivers, with 2 um chain
+fingers and 2.8 um switch fingers. On the present drawing with wide
+fingers the model still agrees with the transistors within 0.13 dB
+(model_agreement 0.007 to 0.125 dB in the clean-clone CI run of 32fbf88,
+against 0.005 to 0.100 dB before), but the sweeps have not been rerun on it.
 
 Every curve in this document comes from the model. The circles are
 transistor runs of the whole circuit at tt, with the extracted ct_drivers and

@@ -196,3 +196,10 @@ inside that error as well, and the root sum square of the four rows, 2.3 to
 read slightly lower than the schematic's on three pairs, as expected from
 one mismatch draw per finger. The skew rows of the sign-off run, with
 mismatch everywhere and the extracted block, are in the README.
+
+Every split above was made on the first drawing of ct_drivers, with 2 um
+chain fingers and 2.8 um switch fingers. The present drawing uses fingers of
+up to 6 um (``doc/layout.rst``), and its whole-circuit sigma in the
+clean-clone CI run of 32fbf88 reads 2.43, 2.86, 3.07 and 2.54 ps per pair,
+against 2.42, 2.79, 2.92 and 2.41 ps on the first drawing. The split has not
+been rerun on it.
