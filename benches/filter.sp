@@ -39,9 +39,11 @@ xdut clk en rf vdd 0 caltaper
 * The window starts after at least 30 ns, about eight baseband time
 * constants, and with a 1.0 GHz LO after the duty loop has settled (as in the
 * pulses bench). With a 0.4 GHz LO it starts at 30 ns although the loop needs
-* up to 55 ns: its last picoseconds of duty error are 2.5 times smaller
-* against the LO period there, and starting at 30 ns instead of 78 ns moved
-* every figure by at most 0.01 dB at tt, ss_cold and ss_hot. The 10 ns hold
+* up to 55 ns in the startup bench, and up to 72 ns at some phases of en: its
+* last picoseconds of duty error are 2.5 times smaller against the LO period
+* there, and starting at 30 ns instead of 78 ns moved every figure by at most
+* 0.01 dB at tt, ss_cold and ss_hot (scratch copies of the CI decks of
+* b18d78c, on the first drawing of ct_drivers). The 10 ns hold
 * whole periods of all three tones at both LO ends.
 .tran 5p {tstart+10n} {tstart}
 

@@ -367,7 +367,7 @@ transient spent over 90% of its time evaluating PSP devices, and the
 extracted ct_drivers held 648 of the circuit's 864, because Magic extracts
 each gate finger as a device and the chain was split into 2 um fingers. The
 chain now uses fingers of up to 6 um and the switch 5.6 um fingers (272
-devices), which halves the CPU time of an extracted pulses run for 0.04 ps
+devices), which halves the CPU time of an extracted pulses run for 0.05 ps
 of predicted skew sigma a pair. The filter window at a 0.4 GHz LO starts at
 30 ns, where its figures are within 0.01 dB of the settled ones, divstart runs
 20 ns instead of 30, and CI no longer repeats the tt benches of ``make

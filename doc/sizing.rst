@@ -248,7 +248,7 @@ most 6 um takes the per-instance term from 0.87 ps (one instance per device)
 to 0.35 ps, so the threshold term dominates. Instances of at most 2 um gave
 0.22 ps and 1.63 ps a pair, but the extracted block then held 648 MOS and
 CI ran over its CPU budget. The 6 um limit halves the CPU time of every
-extracted transient for 0.04 ps a pair.
+extracted transient for about 0.05 ps a pair.
 
 The first stage now draws 49.3 fF of charge plus 10 fF of wire from ct_gate,
 five times the first cut's load. The first cut's ct_gate (a 3 um pmos and a
