@@ -68,11 +68,21 @@ doc/ct_drivers_layout.png: layout/png.py build/gds/ct_drivers.gds
 test: all
 	$(PY) -m pytest -q
 
-# nominal circuit at a 1.0 GHz LO; both benches print their figures before a miss fails
+# nominal circuit at a 1.0 GHz LO. The two benches run side by side, each in its
+# own folder, and both print their figures before a miss in either fails the target.
+TYPICAL := build/typical
+
 typical: all
-	@status=0; \
-	signoff sim signoff/caltaper.toml pulses --corner tt --samples 0 --at flo=1e9 || status=1; \
-	signoff sim signoff/caltaper.toml filter --corner tt --samples 0 --at flo=1e9 || status=1; \
+	@mkdir -p $(TYPICAL); \
+	signoff sim signoff/caltaper.toml pulses --corner tt --samples 0 --at flo=1e9 \
+	    --out $(TYPICAL)/pulses > $(TYPICAL)/pulses.log 2>&1 & pulses=$$!; \
+	signoff sim signoff/caltaper.toml filter --corner tt --samples 0 --at flo=1e9 \
+	    --out $(TYPICAL)/filter > $(TYPICAL)/filter.log 2>&1 & filter=$$!; \
+	status=0; \
+	wait $$pulses || status=1; \
+	wait $$filter || status=1; \
+	echo "== pulses"; cat $(TYPICAL)/pulses.log; \
+	echo "== filter"; cat $(TYPICAL)/filter.log; \
 	exit $$status
 
 # outside CI: mismatch in one block at a time, on copies under build/skew_budget

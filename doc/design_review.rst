@@ -6,8 +6,10 @@ it. They worked concrete cases by hand and with small estimates from the kit's
 Liberty tables and mismatch library, without simulating a circuit. A second
 reading of the plan and the specification added cases C1 to C3. After the
 first cut was measured, a second round on the revised plan (duty-cycle
-correction loop, larger front end, drawn ct_drivers) added R10 to R15. Every finding
-is covered by a test or a sign-off row, named below. Rows are those of
+correction loop, larger front end, drawn ct_drivers) added R10 to R15. A third
+round, on the repair of the duty loop and the second LO octave, added R16 to
+R21. Every finding is covered by a test or a sign-off row, named below, except
+those of the second octave, which is not built yet. Rows are those of
 ``signoff/caltaper.toml`` and the locked limits it includes.
 
 .. list-table::
@@ -206,3 +208,107 @@ been rerun on this drawing.
 The correction loop keeps the skew untrimmed. It holds no code or stored
 state, it runs continuously while en is high, and its own pair's offset is
 drawn in every mismatch sample of the skew rows, so the sigma includes it.
+
+Third round
+-----------
+
+The plan was revised to repair the receiver's duty loop and to add the second
+LO octave (a prescaler and a clock select ahead of the divider, set by a div4
+pin). The draft moved the duty correction to a loop that sensed the four
+switch gates, and it was dropped on R16 and R17. As before, the cases were
+worked by hand and with small estimates, against the netlists and the records
+of a clean-clone CI run, without simulating a circuit. R21 came later, from
+the waveforms of a clean-clone CI run and from scratch copies of the startup
+deck with a known duty step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R16
+     - A first-order RC average leaves a ripple of about 2 vdd / pi at the
+       clock, and a nonlinear stage behind it turns the ripple into an
+       offset. A 40 MHz crossover with 60 degrees needs the sense pole at
+       70 MHz or above, which leaves 24 mV at the pair with a 2 GHz clock
+       and 59 mV with 0.8 GHz. The loop as built shows it: fa - fb carries
+       121 mV peak to peak at ss_cold with a 2 GHz clock and 415 mV at
+       ss_hot with 0.8 GHz, and the settled offset at ss_hot with 0.8 GHz is
+       -2.55 mV at the pair, the 1.37 ps of duty error seen there.
+     - high
+     - The ripple counts as an offset, at most 0.2 ps of duty error with a
+       0.8 GHz clock. The sense integrates over whole clock periods (a charge
+       pump steered by ck and ckb into MIM) or adds a second pole ahead of
+       any nonlinear stage. The loop stays in ct_rx, so the slowest clock it
+       serves stays 0.8 GHz.
+     - row skew_nominal at every corner and both LO ends; ``make crossings``;
+       ``doc/duty_loop.rst`` records the ripple at the pair and the
+       correction output before and after the repair
+   * - R17
+     - A loop that nulls the pulse widths at the switch gates does not null
+       edge skew. With path 1 slower by 1 ps on both edges its width is
+       unchanged, nothing is corrected, and s01 = +1.0 ps and s12 = -1.0 ps
+       stay. Of independent rise and fall errors it removes a quarter of the
+       path variance, and of a delay-only error none.
+     - medium
+     - The gate-sensing loop is dropped. The loop stays in ct_rx and senses
+       ck and ckb, and the skew budget keeps the receiver's share.
+     - answered by the dropped design, so no test of its own beyond the skew
+       rows (skew_sigma_01 to skew_sigma_30, skew_nominal)
+   * - R18
+     - The whole circuit costs about 1.8 CPU-s per simulated ns at the slow
+       corners (2.1 at tt, 3.4 at ff_cold). Divide-by-four pulses at 0.2 and
+       0.5 GHz at four corners with ten samples, on 17% more devices, add
+       about 3600 CPU-s to the 8031 of the CI run of 32fbf88, over 3.0
+       CPU-hours before the loop benches, startup runs, filter, model and
+       mode change.
+     - high
+     - The loop is held while div4 is high, so the divide-by-four windows
+       open once the divider runs (about 20 ns). A bench-by-bench CPU budget
+       closes at 3.0 CPU-hours. The loop step, the en-phase sweep and a
+       30-sample divide-by-four skew run are make targets with recorded
+       results.
+     - belongs to the second LO octave, not built yet; to be covered by the
+       bench-by-bench CPU table against the CPU time of the clean-clone CI
+       run
+   * - R19
+     - At a true 3.0 ps, at least one of four 10-sample sigma rows reads
+       above 4.0 ps in about 22% of seed sets (2.4% with 30 samples), so a
+       10-sample row aimed at 3.0 ps fails by chance.
+     - medium
+     - The divide-by-four skew rows aim at 2.5 ps (about 2.3% of seed sets
+       fail), and the datasheet states the sample count.
+     - belongs to the second LO octave, not built yet; to be covered by the
+       divide-by-four skew sigma rows
+   * - R20
+     - A prescaler built as two ct_latch puts about 76 um of clock gate back
+       on ck and ckb, and the select adds at least 0.5 mW, about 11.1 mW
+       against the 10.5 mW budget.
+     - medium
+     - The prescaler is clock-gated while div4 is low and sized for the
+       select alone. Power is counted node by node.
+     - belongs to the second LO octave, not built yet; to be covered by the
+       power row at tt and 1.0 GHz and a recorded scratch run with one
+       supply per block
+   * - R21
+     - At ss_cold with a 1.0 GHz LO the release in the startup bench moves
+       the ck duty from about -3.5 ps through +1.6 and -0.7 ps to a settled
+       -0.15 ps, about 55% overshoot, while dcc_loop gives 62.9 degrees. A
+       known step after settling (0.2 uA into fa in a scratch copy, about
+       1.7 ps of duty) overshoots 13% there, about 55 degrees for a
+       second-order loop, and 0 to 3% at tt, ss_hot and ff_cold. The release
+       rings because the integrator starts from reset, so one method alone
+       does not show the margin.
+     - medium
+     - The startup bench adds a known duty step at the clock source after
+       settling and prints the overshoot of the return, with no test port in
+       the product. The step and dcc_loop must agree within 10 degrees.
+     - own row dcc_step_overshoot (the step's overshoot at most 15% where
+       dcc_loop gives the least margin); row dcc_stability; ``make
+       loop-step`` (``doc/loop_step.rst``) at every corner, LO end and
+       crossing, which fails where the two margins differ by more than 10
+       degrees

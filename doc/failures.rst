@@ -370,9 +370,11 @@ chain now uses fingers of up to 6 um and the switch 5.6 um fingers (272
 devices), which halves the CPU time of an extracted pulses run for 0.05 ps
 of predicted skew sigma a pair. The filter window at a 0.4 GHz LO starts at
 30 ns, where its figures are within 0.01 dB of the settled ones, divstart runs
-20 ns instead of 30, and CI no longer repeats the tt benches of ``make
-typical``. A tighter reltol or the trapezoidal method had taken only 5 to
-10% off a run.
+20 ns instead of 30, and CI left out the tt benches of ``make typical``
+for a while. A tighter reltol or the trapezoidal method had taken only 5 to
+10% off a run. CI runs ``make typical`` again, because nothing else keeps the
+README's main command working, and its two benches cost about 380
+CPU-seconds at tt.
 
 Nominal skew at ss_hot with a 0.4 GHz LO
 ----------------------------------------
