@@ -130,3 +130,13 @@ sweep-offset: all
 
 skew-sensitivity: all
 	$(PY) scripts/model_sweeps.py skew --out build/model_sweeps
+
+# outside CI: the duty loop's known step against dcc_loop at every corner, LO end
+# and crossing, and duty settling over eight phases of en (doc/loop_step.rst)
+.PHONY: loop-step en-phase
+
+loop-step: all
+	$(PY) scripts/loop_step.py step --out build/loop_step
+
+en-phase: all
+	$(PY) scripts/loop_step.py en-phase --out build/en_phase

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider ready time and ck duty settling after the supply ramp and after en rises (startup and divstart benches)."""
+"""Divider ready time, ck duty settling after the supply ramp and after en rises, and the return from a known duty step (startup and divstart benches)."""
 
 import sys
 

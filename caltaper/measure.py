@@ -42,6 +42,15 @@ SUPPLY_SETTLED = 0.95
 DUTY_TOLERANCE = 0.2e-12
 DUTY_TAIL = 15e-9
 
+# known duty step
+SOURCE_TOLERANCE = 0.05e-12
+STEP_MIN = 0.5e-12
+STEP_CYCLES = 3
+STEP_SMOOTHING = 6
+STEP_SKIP = 3e-9
+STEP_WINDOW = 25e-9
+STEP_RETURN_MIN = 0.1e-12
+
 
 class MeasureError(Exception):
     pass
@@ -594,11 +603,21 @@ def startup_figures(columns, vdd, flo):
     # duty timed like ready_ns, from the start of the ramp and from en rising
     if len(columns) == len(STARTUP_DUTY_COLUMNS):
         moments, errors = duty_errors(time, *columns[len(STARTUP_COLUMNS):], period)
-        settle = {}
+        try:
+            step = source_step(time, clock)
+        except MeasureError as error:
+            problems.append(str(error))
+            step = None
+        if step is not None and (start_b is None or step[0] <= start_b):
+            problems.append(f"the duty step at {step[0] * 1e9:.3f} ns comes before en rises")
+            step = None
+
+        settle, levels = {}, {}
         # The last ck cycle before en falls is cut short by the receiver's
         # shutdown, so segment A's duty ends one clock period before en falls.
         stop_duty_a = stop_a - period if en_falls.size else stop_a
-        segments = [("A", 0.0, stop_duty_a)] + ([("B", start_b, time[-1])] if start_b is not None else [])
+        stop_duty_b = step[0] if step is not None else time[-1]
+        segments = [("A", 0.0, stop_duty_a)] + ([("B", start_b, stop_duty_b)] if start_b is not None else [])
         for segment, start, stop in segments:
             try:
                 moment, settled = duty_settle(moments, errors, start, stop, segment)
@@ -606,13 +625,115 @@ def startup_figures(columns, vdd, flo):
                 problems.append(str(error))
                 continue
             settle[segment] = (moment - start) * 1e9
+            levels[segment] = settled
             figures["duty_ps"] = settled * 1e12
         if len(settle) == len(segments):
             figures["duty_settled_ramp_ns"] = settle["A"]
             if "B" in settle:
                 figures["duty_settled_en_ns"] = settle["B"]
             figures["duty_settled_ns"] = max(settle.values())
+
+        # known duty step after the en segment has settled
+        if step is not None and "B" in levels:
+            try:
+                jump, size, overshoot, residual = step_return(
+                    moments, errors, step[0], time[-1], levels["B"])
+            except MeasureError as error:
+                problems.append(str(error))
+            else:
+                figures["step_source_ps"] = step[1] * 1e12
+                figures["step_jump_ps"] = jump * 1e12
+                figures["step_return_ps"] = size * 1e12
+                figures["step_residual_ps"] = residual * 1e12
+                figures["step_overshoot_pct"] = overshoot * 100
+                if overshoot < 1:
+                    figures["step_margin_deg"] = implied_margin(overshoot)
+                else:
+                    problems.append(f"the return overshoots by {overshoot:.0%}, so it "
+                                    f"implies no second-order margin")
     return figures, problems
+
+
+# known duty step
+
+def source_step(time, clock):
+    """Start and size of the one change in the high time of v(clksrc), or None where it has none.
+
+    The start is the rising crossing of the first longer (or shorter) cycle.
+    """
+    rises = crossings(time, clock, 0.0, RISING)
+    falls = crossings(time, clock, 0.0, FALLING)
+    index = np.searchsorted(falls, rises, side="right")
+    whole = index < falls.size
+    rises, high = rises[whole], falls[index[whole]] - rises[whole]
+    change = np.flatnonzero(np.abs(np.diff(high)) > SOURCE_TOLERANCE)
+    if change.size == 0:
+        return None
+    first = int(change[0]) + 1
+    size = float(high[first] - high[first - 1])
+    if change.size > 1:
+        moments = ", ".join(f"{rises[k + 1] * 1e9:.3f}" for k in change[:4])
+        raise MeasureError(f"the high time of v(clksrc) changes {change.size} times "
+                           f"(at {moments} ns), expected one step")
+    if abs(size) < STEP_MIN:
+        raise MeasureError(f"the v(clksrc) step of {size * 1e12:+.3f} ps is below "
+                           f"{STEP_MIN * 1e12:g} ps")
+    return float(rises[first]), size
+
+
+def step_return(moments, errors, start, stop, before):
+    """The ck duty's jump at a source step, the loop's return and its overshoot.
+
+    The receiver's own self-bias answers a source step within a few ns and
+    leaves a smaller duty change, often of the other sign, which the loop then
+    removes. So the loop's return is the largest excursion of the running mean
+    from the duty settled before the step (the loop integrates, so it settles
+    there again) once STEP_SKIP has passed, and the overshoot is the largest
+    excursion beyond it on the other side, after that peak, over its size.
+    """
+    where = f"the return from the duty step at {start * 1e9:.3f} ns"
+    inside = (moments >= start) & (moments < stop)
+    moments, errors = moments[inside], errors[inside]
+    if moments.size < STEP_CYCLES + STEP_SMOOTHING or moments[-1] - start < STEP_WINDOW:
+        span = (moments[-1] - start) * 1e9 if moments.size else 0.0
+        raise MeasureError(f"{where} holds {moments.size} ck cycles over {span:.3f} ns, "
+                           f"at least {STEP_WINDOW * 1e9:g} ns needed")
+    first = errors[:STEP_CYCLES] - before
+    jump = float(first[np.argmax(np.abs(first))])
+
+    running = np.convolve(errors, np.ones(STEP_SMOOTHING) / STEP_SMOOTHING, mode="valid") - before
+    middle = moments[STEP_SMOOTHING // 2:][:running.size]
+    later = np.flatnonzero(middle >= start + STEP_SKIP)
+    if later.size < 2:
+        raise MeasureError(f"{where} ends within {STEP_SKIP * 1e9:g} ns")
+    running = running[later]
+    peak = int(np.argmax(np.abs(running)))
+    size = float(running[peak])
+    if abs(size) < STEP_RETURN_MIN:
+        raise MeasureError(f"{where} moves the duty by {size * 1e12:+.3f} ps at most, "
+                           f"below {STEP_RETURN_MIN * 1e12:g} ps")
+    beyond = -math.copysign(1.0, size) * running[peak:]
+    overshoot = max(float(beyond.max()), 0.0) / abs(size)
+
+    tail = moments >= stop - DUTY_TAIL
+    residual = float(errors[tail].mean()) - before
+    return jump, size, overshoot, residual
+
+
+def implied_margin(overshoot):
+    """Phase margin in degrees of the second-order loop whose step response overshoots by this fraction.
+
+    No overshoot means a damping of one or more, so it gives the margin at a
+    damping of one (76.3 degrees) as a lower bound.
+    """
+    if not math.isfinite(overshoot) or not 0 <= overshoot < 1:
+        raise MeasureError(f"overshoot {overshoot!r} must lie in [0, 1)")
+    if overshoot == 0:
+        zeta = 1.0
+    else:
+        logarithm = math.log(overshoot)
+        zeta = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
 # post scripts
