@@ -247,7 +247,8 @@ deck with a known duty step.
        serves stays 0.8 GHz.
      - row skew_nominal at every corner and both LO ends; ``make crossings``;
        ``doc/duty_loop.rst`` records the ripple at the pair and the
-       correction output before and after the repair
+       correction output for the loop as built and for the candidate of
+       attempt 5, which has not landed. skew_nominal stays open
    * - R17
      - A loop that nulls the pulse widths at the switch gates does not null
        edge skew. With path 1 slower by 1 ps on both edges its width is
@@ -311,4 +312,5 @@ deck with a known duty step.
        dcc_loop gives the least margin); row dcc_stability; ``make
        loop-step`` (``doc/loop_step.rst``) at every corner, LO end and
        crossing, which fails where the two margins differ by more than 10
-       degrees
+       degrees. Both still fail at ss_cold with a 1.0 GHz LO (18.7% against
+       62.9 degrees) and stand open

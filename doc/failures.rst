@@ -398,3 +398,40 @@ drifted 1.47 ps across the window. The wider correction range lets a
 mismatched receiver swing further before the loop settles. The loop was
 taken back to its earlier sizes, and the row stays open with this attempt
 recorded.
+
+Duty loop integrating on a node with a gain of 18
+-------------------------------------------------
+
+The nominal skew at ss_hot with a 0.4 GHz LO and the lost range at
+ss_hot_bcs have one cause. The loop integrates on the duty pair's own output
+node, whose DC gain is about 18 (DC sweep of ck - ckb with the bias node
+held, ss_hot). The correction pair needs tens of mV between c and d1 to
+deliver its current, so the duty pair settles 1 to 3 mV off balance, 0.6 to
+1.7 ps of duty at a 0.8 GHz clock, and the loop behaves as a proportional one.
+Ripple only moves that need: in scratch copies at ss_hot with a 0.8 GHz
+clock, a 20 um CX (xc ripple from 356 to 15 mV) moved the settled duty from
+-1.38 to -1.05 ps, and a second filter pole (fa - fb ripple from 415 to
+80 mV) to -1.15 ps. A larger correction tail shrank the error, as attempt 4
+did, but could not remove it.
+
+Attempt 5 gave the integrator a second stage with replica bias and a Miller
+capacitor (DC gain 700 to 1000) and met skew_nominal at every corner and LO
+end in scratch runs, 0.65 ps at most. It has not landed, because it misses
+duty_settled at ss_cold (102.3 ns with a 0.4 GHz LO, no figure with 1.0 GHz)
+and its known step overshoots 32% at ss_cold with a 1.0 GHz LO. The duty-cycle
+correction loop document holds its design, figures and devices.
+
+Three traps met on the way. A reset that tied the second stage's output to
+d1 pushed that stage's current into the diode node, started the correction
+50 mV off balance at ss_cold and swung the duty by 30 to 50 ps after the
+release. Closing the second stage on itself fixed it. The dcc_loop bench's
+tie from the integrator to d1 did the same and also let d1's signal through
+the correction pair. It read 77 degrees for a loop whose release rang with
+about 60% overshoot at ss_cold with a 1.0 GHz LO, and 42 degrees once the
+integrator's output was held by a controlled source at the correction pair's
+reference. The third was divider_start. The divstart bench starts with en
+high from an operating point with a static clock, where a two-stage
+integrator has no defined output. With mismatch it sat at a rail, the bias
+node fell by 0.28 V and ck stopped in all five ss_cold samples at both
+states. A clock detector that holds the loop reset while ck stands still
+fixed it.
