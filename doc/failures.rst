@@ -435,3 +435,15 @@ integrator has no defined output. With mismatch it sat at a rail, the bias
 node fell by 0.28 V and ck stopped in all five ss_cold samples at both
 states. A clock detector that holds the loop reset while ck stands still
 fixed it.
+
+Duty loop margin below 60 degrees at ss_cold
+--------------------------------------------
+
+The duty loop was sized on the dcc_loop bench, which reads 62.9 degrees at
+ss_cold with a 1.0 GHz LO. The known step of the startup bench returns there
+with 18.7% overshoot, 49.4 degrees for a second-order loop, and its trace
+rises again after the trough, so the loop has a slower mode that dcc_loop's
+linear part does not hold. The first cycles after the step belong to the
+receiver's own self-bias and are left out of the reading
+(``doc/loop_step.rst``). No fix has landed, and dcc_stability stands on the
+open list as not met.
