@@ -440,8 +440,9 @@ Duty loop margin below 60 degrees at ss_cold
 --------------------------------------------
 
 The duty loop was sized on the dcc_loop bench, which reads 62.9 degrees at
-ss_cold with a 1.0 GHz LO. The known step of the startup bench returns there
-with 18.7% overshoot, 49.4 degrees for a second-order loop, and its trace
+ss_cold with a 1.0 GHz LO (clean-clone CI run of 3549f56, schematic). The
+known step of the startup bench returns there with 18.7% overshoot (``make
+loop-step``, schematic), 49.4 degrees for a second-order loop, and its trace
 rises again after the trough, so the loop has a slower mode that dcc_loop's
 linear part does not hold. The first cycles after the step belong to the
 receiver's own self-bias and are left out of the reading
